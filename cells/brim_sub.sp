@@ -1,0 +1,158 @@
+* ============================================================================
+* brim_sub.sp        subtracting pair, zero-level servo and output follower
+* ============================================================================
+
+.subckt brim_sub VCC GND DET REF ITAIL IEF ISERVO OUT
+
+* ----------------------------------------------------------------------------
+* Pair input dividers
+* ----------------------------------------------------------------------------
+* A compensated 0.70 divider drops the bases from near VCC to about 1.05 V,
+* so the pair keeps its forward VBC low at 1.58 V and its tail headroom at
+* 1.43 V. The capacitors hold the ratio flat to the envelope band, and their
+* size sets the divider's kT/C noise.
+xr_top_d   DET   PB_D  GND   rppd     w=1u    l=33.6u
+xr_bot_d   PB_D  GND   GND   rppd     w=1u    l=79.7u
+xc_top_d   DET   PB_D        cap_cmim w=51u   l=51u
+xc_bot_d   PB_D  GND         cap_cmim w=33u   l=33u
+
+xr_top_r   REF   PB_R  GND   rppd     w=1u    l=33.6u
+xr_bot_r   PB_R  GND   GND   rppd     w=1u    l=79.7u
+xc_top_r   REF   PB_R        cap_cmim w=51u   l=51u
+xc_bot_r   PB_R  GND         cap_cmim w=33u   l=33u
+
+* ----------------------------------------------------------------------------
+* Subtracting pair
+* ----------------------------------------------------------------------------
+* Four Nx=1 instances a side average the kit's per-instance area spread.
+* 400 Ohm on each instance is 100 Ohm a side, near re at the 27 C tail.
+xq_d1      PC    PB_D  ED1   GND  npn13G2 Nx=1
+xq_d2      PC    PB_D  ED2   GND  npn13G2 Nx=1
+xq_d3      PC    PB_D  ED3   GND  npn13G2 Nx=1
+xq_d4      PC    PB_D  ED4   GND  npn13G2 Nx=1
+xr_ed1     ED1   TAIL  GND   rppd     w=1u    l=0.65u
+xr_ed2     ED2   TAIL  GND   rppd     w=1u    l=0.65u
+xr_ed3     ED3   TAIL  GND   rppd     w=1u    l=0.65u
+xr_ed4     ED4   TAIL  GND   rppd     w=1u    l=0.65u
+
+* Reference side collectors go straight to VCC, so they cannot saturate
+xq_r1      VCC   PB_R  ER1   GND  npn13G2 Nx=1
+xq_r2      VCC   PB_R  ER2   GND  npn13G2 Nx=1
+xq_r3      VCC   PB_R  ER3   GND  npn13G2 Nx=1
+xq_r4      VCC   PB_R  ER4   GND  npn13G2 Nx=1
+xr_er1     ER1   TAIL  GND   rppd     w=1u    l=0.65u
+xr_er2     ER2   TAIL  GND   rppd     w=1u    l=0.65u
+xr_er3     ER3   TAIL  GND   rppd     w=1u    l=0.65u
+xr_er4     ER4   TAIL  GND   rppd     w=1u    l=0.65u
+
+* Pair load
+* 4 kOhm gives a 0.58 V standing drop from the -40 C tail before any bleed
+xr_load    VCC   PC    GND   rppd     w=1u    l=17.42u
+
+* ----------------------------------------------------------------------------
+* Tail and follower sinks
+* ----------------------------------------------------------------------------
+* Every mirror here is built of 4 um fingers, so the ratios are finger counts
+* ITAIL arrives as 40 uA of IPTAT2, and the tail is 12 times that
+xm_tail_in ITAIL ITAIL GND GND sg13_lv_nmos w=8u   l=1u ng=2
++ as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
+* 96/1 keeps the tail out of triode at 0.12 V of drain
+xm_tail    TAIL  ITAIL GND GND sg13_lv_nmos w=96u  l=1u ng=24
++ as=17p   ad=17p   ps=128u pd=128u
+xm_tail_x  TAIL_X ITAIL GND GND sg13_lv_nmos w=24u l=1u ng=6
++ as=4.3p  ad=4.3p  ps=32u  pd=32u
+
+* IEF arrives as 40 uA of IPTAT
+xm_ef_in   IEF   IEF   GND GND sg13_lv_nmos w=8u   l=1u ng=2
++ as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
+xm_ef      OUT   IEF   GND GND sg13_lv_nmos w=40u  l=1u ng=10
++ as=7.1p  ad=7.1p  ps=53u  pd=53u
+xm_ef_x    OUT_X IEF   GND GND sg13_lv_nmos w=20u  l=1u ng=5
++ as=3.6p  ad=3.6p  ps=27u  pd=27u
+xm_amp_in  AMP_B IEF   GND GND sg13_lv_nmos w=4u   l=1u ng=1
++ as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
+
+* ----------------------------------------------------------------------------
+* Output follower
+* ----------------------------------------------------------------------------
+* Nx=8 at 0.2 mA runs at a low density, so its VBE leaves more swing at -40 C
+xq_ef      VCC   PC    OUT   GND  npn13G2 Nx=8
+
+* ----------------------------------------------------------------------------
+* Zero-level replica
+* ----------------------------------------------------------------------------
+* Half of one side of the pair, of its load and of the follower, at zero
+* signal. Its own divider keeps its base current off the pair's REF divider,
+* and an equal dummy divider on DET keeps the two collectors loaded alike.
+xr_top_x   REF   PB_X  GND   rppd     w=1u    l=67.5u
+xr_bot_x   PB_X  GND   GND   rppd     w=1u    l=159.7u
+xr_top_y   DET   PB_Y  GND   rppd     w=1u    l=67.5u
+xr_bot_y   PB_Y  GND   GND   rppd     w=1u    l=159.7u
+xc_bot_x   PB_X  GND         cap_cmim w=20u   l=20u
+xq_x1      PC_X  PB_X  EX1   GND  npn13G2 Nx=1
+xq_x2      PC_X  PB_X  EX2   GND  npn13G2 Nx=1
+xr_ex1     EX1   TAIL_X GND  rppd     w=1u    l=0.65u
+xr_ex2     EX2   TAIL_X GND  rppd     w=1u    l=0.65u
+xr_load_x  VCC   PC_X  GND   rppd     w=1u    l=35.12u
+xq_ef_x    VCC   PC_X  OUT_X GND  npn13G2 Nx=4
+* 40 kOhm copies half of the 20 kOhm output load
+xr_out_x   OUT_X GND   GND   rppd     w=1u    l=153.6u
+
+* ----------------------------------------------------------------------------
+* Zero-level servo
+* ----------------------------------------------------------------------------
+* ISERVO is 10 uA with no temperature drift, into 15 kOhm for the 0.15 V level
+xr_zero    ISERVO GND  GND   rppd     w=1u    l=57.4u
+xc_zero    ISERVO GND        cap_cmim w=10u   l=10u
+
+* Amplifier tail, from IEF through a PMOS mirror
+xm_amp_b   AMP_B AMP_B VCC VCC sg13_hv_pmos w=4u l=1u ng=1
++ as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
+xm_amp_t   AMP_S AMP_B VCC VCC sg13_hv_pmos w=4u l=1u ng=1
++ as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
+
+* PMOS input pair, since both inputs sit at 0.15 V
+* Thin oxide holds here because the common source never rises more than one
+* VSG above the higher input.
+xm_amp_z   AMP_D ISERVO AMP_S AMP_S sg13_lv_pmos w=8u l=2u ng=2
++ as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
+xm_amp_x   AMP_O OUT_X AMP_S AMP_S sg13_lv_pmos w=8u l=2u ng=2
++ as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
+xm_amp_md  AMP_D AMP_D GND GND sg13_lv_nmos w=4u l=2u ng=1
++ as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
+xm_amp_mo  AMP_O AMP_D GND GND sg13_lv_nmos w=4u l=2u ng=1
++ as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
+* Dominant pole of the servo loop
+xc_amp     AMP_O GND         cap_cmim w=36u   l=36u
+
+* Bleed control
+* The amplifier's output cannot reach the bleed gates' range near VCC, so
+* it steers a current that a PMOS diode mirrors into the bleeds. The control
+* device runs at the mirror's current density, which keeps the amplifier's
+* systematic offset small, and a thick-oxide cascode with its gate on VCC
+* keeps its drain below 1 V.
+xm_ctl     CTL   AMP_O GND GND sg13_lv_nmos w=16u l=2u ng=4
++ as=2.8p  ad=2.8p  ps=22u  pd=22u
+xm_ctl_c   BLEED VCC   CTL GND sg13_hv_nmos w=16u l=0.5u ng=4
++ as=2.8p  ad=2.8p  ps=22u  pd=22u
+xm_ctl_d   BLEED BLEED VCC VCC sg13_hv_pmos w=7.5u l=0.5u ng=1
++ as=2.6p  ad=2.6p  ps=16u  pd=16u
+xc_bleed   BLEED VCC         cap_cmim w=20u   l=20u
+
+* Bleeds, real and replica at two to one
+* 60/0.5 carries the 0.3 mA that the 125 C tail needs within 1 V of VSG
+xm_bleed   PC    BLEED VCC VCC sg13_hv_pmos w=60u l=0.5u ng=6
++ as=10.8p ad=10.8p ps=72u  pd=72u
+xm_bleed_x PC_X  BLEED VCC VCC sg13_hv_pmos w=30u l=0.5u ng=3
++ as=5.4p  ad=5.4p  ps=36u  pd=36u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+c_wire_pc  PC    GND  15f
+c_wire_out OUT   GND  20f
+c_wire_pbd PB_D  GND  10f
+c_wire_pbr PB_R  GND  10f
+c_wire_t   TAIL  GND  10f
+
+.ends brim_sub

@@ -1,0 +1,187 @@
+* ============================================================================
+* ptat2_bias.sp      PTAT and PTAT-squared bias generator
+* ============================================================================
+
+.subckt ptat2_bias VCC GND IREF VB ITAIL IEF ITEST ISERVO
+
+* ----------------------------------------------------------------------------
+* PTAT core
+* ----------------------------------------------------------------------------
+* IPTAT = VT ln(8) / R1. Every lv PMOS of the 20 uA unit (w=8u l=2u) hangs
+* on the core gate bus pgate.
+
+* mirror, 20 uA each
+xmcore1  nbase  pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmcore2  pdiode pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* core branch current probe
+vcore_probe pdiode pgate 0
+
+* unit and eight-fold npn
+xqcore1  nbase nbase GND   GND npn13G2 Nx=1
+xqcore2a pgate nbase nemit GND npn13G2 Nx=1
+xqcore2b pgate nbase nemit GND npn13G2 Nx=1
+xqcore2c pgate nbase nemit GND npn13G2 Nx=1
+xqcore2d pgate nbase nemit GND npn13G2 Nx=1
+xqcore2e pgate nbase nemit GND npn13G2 Nx=1
+xqcore2f pgate nbase nemit GND npn13G2 Nx=1
+xqcore2g pgate nbase nemit GND npn13G2 Nx=1
+xqcore2h pgate nbase nemit GND npn13G2 Nx=1
+
+* R1 sets IPTAT
+xrcore   nemit GND GND rppd w=1u l=10.55u
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* The weak pull-up keeps kick high while the core is off, and the sense
+* device pulls it low once nbase carries a VBE. All three see the full supply
+* in the zero state, so they are hv devices.
+
+xmkick   pgate kick   GND GND sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u
+xmsense  kick  nbase  GND GND sg13_hv_nmos w=10u  l=0.5u ng=1 as=3p    ad=3p    ps=20.6u pd=20.6u
+xmweak   kick  GND    VCC VCC sg13_hv_pmos w=0.3u l=20u  ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u
+
+* ----------------------------------------------------------------------------
+* Amplifier bias
+* ----------------------------------------------------------------------------
+
+* 4 uA into the tail diode
+xmbiasp  nbias pgate VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+xmbiasn  nbias nbias GND GND sg13_lv_nmos w=2u   l=2u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+
+* ----------------------------------------------------------------------------
+* Translinear squarer
+* ----------------------------------------------------------------------------
+* The loop holds VBE(IPTAT) - VBE(IREF) = VBE(IPTAT2) - VBE(IPTAT). Each
+* difference has its own pair and tail, so the tanh of each pair cancels
+* and the balance stays exact for the 10 mV that the legs differ by at 125 C.
+
+* matched diodes
+xqref    IREF  IREF  GND GND npn13G2 Nx=1
+xqptat   vptat vptat GND GND npn13G2 Nx=1
+xqsquare vsq   vsq   GND GND npn13G2 Nx=1
+
+* IPTAT and IPTAT2 feeds
+xmptat   vptat pgate  VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmsquare vsq   psq    VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* pair 1, IPTAT against IREF
+xmsqa1   sqdio vptat sqtail1 GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmsqa2   sqone IREF  sqtail1 GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmsqt1   sqtail1 nbias GND GND  sg13_lv_nmos w=2u  l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* pair 2, IPTAT2 against IPTAT
+xmsqb1   sqone vsq   sqtail2 GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmsqb2   sqdio vptat sqtail2 GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmsqt2   sqtail2 nbias GND GND  sg13_lv_nmos w=2u  l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* mirror load
+xmsql1   sqdio sqdio VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+xmsql2   sqone sqdio VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+
+* The pairs' lv NMOS reach a gm/gds of only 30 at 0.3 V, so a second stage
+* adds the gain. Its PMOS runs at the load's current density, which holds
+* sqone at the level of sqdio and leaves no systematic offset.
+xmsqy    sqtwo sqone VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+xmsqc    sqtwo vptat sqcas GND sg13_lv_nmos w=20u l=2u ng=1 as=6p    ad=6p    ps=40.6u pd=40.6u
+xmsqz    sqcas nbias GND GND sg13_lv_nmos w=2u   l=2u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+
+* The sink's cascode sits on vptat like the input pairs, so the sink sees the
+* tails' VDS and matches their current despite the low gds.
+
+* Miller compensation
+xcsq     sqone sqtwo cap_cmim w=18u l=18u
+
+* labelled probe, loop break for the stability bench
+vsq_probe   psq   sqtwo 0
+isq_inject  GND   psq 0
+
+* ----------------------------------------------------------------------------
+* Zero-TC servo current
+* ----------------------------------------------------------------------------
+* ISERVO = 0.14 IPTAT + VBE(IPTAT) / R2. Both terms scale as 1/R of rppd.
+* The PTAT share is set a little under zero TC so that ISERVO times the
+* servo's rppd, whose TC is positive, stays centred on 0.15 V.
+
+* VBE to current
+xmzt1    ztout vptat zttail GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmzt2    ztmir vres  zttail GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmztt    zttail nbias GND GND   sg13_lv_nmos w=2u  l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmztl1   ztmir ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p ps=2.3u pd=2.3u
+xmztl2   ztout ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p ps=2.3u pd=2.3u
+
+* labelled probe, loop break for the stability bench
+vzt_probe   pzt   ztout 0
+izt_inject  GND   pzt 0
+
+* R2 current source and its output copy
+xmztf    vres   pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmztc    ISERVO pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xrzt     vres GND GND rppd w=0.5u l=212.3u
+
+* Miller compensation with a nulling resistor
+* xmztf runs at only 7 uA, so without the resistor the Miller zero falls at
+* 16 MHz in the right half plane and leaves no phase margin.
+xczt     pzt   nztc cap_cmim w=26u l=26u
+xrztc    nztc  vres GND rppd w=1u l=76u
+
+* PTAT share of ISERVO
+xmztp    ISERVO pgate VCC VCC sg13_lv_pmos w=1.1u  l=2u ng=1 as=0.33p ad=0.33p ps=2.8u pd=2.8u
+
+* ----------------------------------------------------------------------------
+* VB replica loop
+* ----------------------------------------------------------------------------
+* Quarter-scale copy of a detector cell. The cell current is 4 x the replica
+* current, set by the xmrep units (2.5 x IPTAT, 0.2 mA cells).
+
+* 2.5 x IPTAT feed
+xmrep1   vcol pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmrep2   vcol pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmrep3   vcol pgate VCC VCC sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* replica, Nx=1 matches Nx=4 at 4x current
+xqrep    vcol vrepb vrepe GND npn13G2 Nx=1
+xrrepb   VB    vrepb GND rppd w=1u l=15.3u
+* 820 Ohm is four times the cell's 200 Ohm RDC and 5 Ohm of coil
+xrrepe   vrepe GND   GND rppd w=1u l=2.885u
+
+* labelled probe, loop break for the stability bench
+vvb_probe   vcolg vcol  0
+ivb_inject  GND  vcolg 0
+
+* The hv sense device holds vcol near VB so the replica keeps its VCE.
+xmvsense vdrv  vcolg GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmvdiode vdrv  vdrv  VCC VCC sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmvdrive VB    vdrv  VCC VCC sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmvsink  VB    nbias GND GND sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+
+* Miller compensation
+xcvb     vcol VB cap_cmim w=28u l=28u
+
+* ----------------------------------------------------------------------------
+* Output mirrors
+* ----------------------------------------------------------------------------
+
+* ITAIL, 2 x IPTAT2
+xmtail1  ITAIL psq   VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmtail2  ITAIL psq   VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* IEF, 2 x IPTAT
+xmef1    IEF   pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmef2    IEF   pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* ITEST, IPTAT
+xmtest   ITEST pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+cwire_pgate  pgate GND 30f
+cwire_psq    psq   GND 10f
+cwire_vb     VB    GND 20f
+cwire_vcol   vcol  GND 5f
+cwire_vres   vres  GND 5f
+
+.ends ptat2_bias

@@ -1,0 +1,437 @@
+# ============================================================================
+# brim_measure.py    shared readers and arithmetic for bench post scripts
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def fail(message):
+    raise MeasureError(message)
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        fail(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def resolve(name):
+    path = Path(name)
+    if not path.is_absolute():
+        path = run_folder() / path
+    if not path.is_file():
+        fail(f"{path}: file not found")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# name = number lines
+# ----------------------------------------------------------------------------
+
+NUMBER_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_][\w.]*)\s*=\s*"
+                         r"(?P<value>\S+)(?P<rest>.*)$")
+
+# ngspice meas results carry trailing pairs such as "at= 1e-9" or "from= 0".
+TRAILING_PAIRS = re.compile(r"^(\s+\w+=\s*\S+)*\s*$")
+
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{where}: '{text}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_values(path, names):
+    """Values of the named `name = number` lines of a log.
+
+    Other lines are ngspice chatter and are ignored. A name that is missing,
+    unparsable, or printed twice with different values fails.
+    """
+    path = resolve(path)
+    wanted = set(names)
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace")
+                                  .splitlines(), start=1):
+        match = NUMBER_LINE.match(line)
+        if not match or match.group("name") not in wanted:
+            continue
+
+        name = match.group("name")
+        where = f"{path.name}:{number}"
+        if not TRAILING_PAIRS.match(match.group("rest")):
+            fail(f"{where}: garbled line for {name}: {line.strip()}")
+        value = parse_number(match.group("value"), where)
+        if name in found and found[name] != value:
+            fail(f"{where}: {name} printed twice with different values")
+        found[name] = value
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        fail(f"{path.name}: missing {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# ----------------------------------------------------------------------------
+# wrdata waveforms
+# ----------------------------------------------------------------------------
+
+def read_waveform(path, scale):
+    """Header names and columns of a wrdata file whose first column is
+    scale, with every row complete and finite."""
+    path = resolve(path)
+    lines = [line.split() for line in path.read_text(errors="replace")
+             .splitlines() if line.strip()]
+    if not lines:
+        fail(f"{path.name}: empty file")
+
+    names = lines[0]
+    if names[0] != scale:
+        fail(f"{path.name}: first column is '{names[0]}', not '{scale}'")
+    if len(names) < 2:
+        fail(f"{path.name}: no data columns")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        where = f"{path.name}:{number}"
+        if len(fields) != len(names):
+            fail(f"{where}: {len(fields)} columns under a header "
+                 f"of {len(names)}")
+        rows.append([parse_number(field, where) for field in fields])
+    if len(rows) < 2:
+        fail(f"{path.name}: fewer than two data rows")
+
+    # Printed to nine digits, two close timesteps can show the same time,
+    # so only a falling scale is refused.
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        fail(f"{path.name}: {scale} falls")
+    if data[-1, 0] <= data[0, 0]:
+        fail(f"{path.name}: {scale} does not advance")
+    return names, data
+
+
+def read_trace(path):
+    """Time and the one signal of a `time v(out)` file."""
+    names, data = read_waveform(path, "time")
+    if len(names) != 2:
+        fail(f"{Path(path).name}: expected time and one signal, "
+             f"got {' '.join(names)}")
+    return data[:, 0], data[:, 1]
+
+
+# ----------------------------------------------------------------------------
+# Waveform arithmetic
+# ----------------------------------------------------------------------------
+
+def sample(time, value, instant):
+    return float(np.interp(instant, time, value))
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted (trapezoidal) mean over [start, stop]."""
+    if not stop > start:
+        fail(f"empty averaging window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        fail(f"window {start:g} to {stop:g} s is outside the data, "
+             f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([sample(time, value, start)], value[inside],
+                             [sample(time, value, stop)]))
+    area = np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def rising_crossing(time, value, level, after):
+    """First upward crossing of level at or after the instant after."""
+    below = value[:-1] < level
+    above = value[1:] >= level
+    candidates = np.flatnonzero(below & above & (time[1:] >= after))
+    for index in candidates:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        instant = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if instant >= after:
+            return float(instant)
+    fail(f"no upward crossing of {level:g} after {after:g} s")
+
+
+# ----------------------------------------------------------------------------
+# Transfer staircase
+# ----------------------------------------------------------------------------
+
+MONOTONIC_RANGE = (-30, -5)
+
+
+def staircase_levels(time, value, start, dwell, first, last, window):
+    """Settled level of each 1 dB step, keyed by input power in dBm."""
+    if dwell <= 0 or not 0 < window <= dwell:
+        fail(f"window {window:g} s must be positive and within the dwell "
+             f"{dwell:g} s")
+    if last <= first:
+        fail(f"last power {last} dBm is not above first {first} dBm")
+
+    end = start + (last - first + 1) * dwell
+    if time[-1] < end - 1e-6 * dwell:
+        fail(f"waveform ends at {time[-1]:g} s, before the last dwell "
+             f"ends at {end:g} s")
+
+    levels = {}
+    for power in range(first, last + 1):
+        stop = min(start + (power - first + 1) * dwell, time[-1])
+        levels[power] = window_mean(time, value, stop - window, stop)
+    return levels
+
+
+def transfer_figures(levels):
+    low, high = MONOTONIC_RANGE
+    needed = sorted({low - 1, low + 1, -15, -11, -9, -6, -4} |
+                    set(range(low, high + 1)))
+    missing = [power for power in needed if power not in levels]
+    if missing:
+        fail(f"staircase has no level at {missing} dBm")
+
+    def slope(power):
+        return (levels[power + 1] - levels[power - 1]) / 2
+
+    rising = all(levels[power + 1] > levels[power]
+                 for power in range(low, high))
+    if slope(-10) <= 0:
+        fail(f"slope at -10 dBm is {slope(-10) * 1e3:.4g} mV/dB, so the "
+             f"top slope ratio has no meaning")
+    return [
+        ("monotonic",       1.0 if rising else 0.0),
+        ("slope_m30_mv_db", slope(-30) * 1e3),
+        ("top_slope_ratio", slope(-5) / slope(-10)),
+        ("level_m30_mv",    levels[-30] * 1e3),
+        ("level_m15_mv",    levels[-15] * 1e3),
+        ("level_m5_mv",     levels[-5] * 1e3),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Envelope step
+# ----------------------------------------------------------------------------
+
+BEFORE_EDGE  = 2e-9
+FINAL_WINDOW = 1e-9
+
+
+def step_figures(time, value, edge, final_delay):
+    initial = window_mean(time, value, edge - BEFORE_EDGE, edge)
+    centre = edge + final_delay
+    final = window_mean(time, value, centre - FINAL_WINDOW / 2,
+                        centre + FINAL_WINDOW / 2)
+    if final <= initial:
+        fail(f"final value {final * 1e3:.4g} mV is not above initial "
+             f"{initial * 1e3:.4g} mV")
+
+    swing = final - initial
+    low = rising_crossing(time, value, initial + 0.1 * swing, edge)
+    high = rising_crossing(time, value, initial + 0.9 * swing, edge)
+    if high <= low:
+        fail("90 % crossing comes before the 10 % crossing")
+    return [
+        ("rise_ns",    (high - low) * 1e9),
+        ("initial_mv", initial * 1e3),
+        ("final_mv",   final * 1e3),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Drift against the 27 C calibration
+# ----------------------------------------------------------------------------
+
+DRIFT_TEMPS = (("m40", "drift_t_m40_v"), ("0", "drift_t_0_v"),
+               ("85", "drift_t_85_v"), ("125", "drift_t_125_v"))
+
+
+def drift_figures(zero, m16, m15, m14, outputs):
+    """Equivalent-input error at -15 dBm for each temperature output.
+
+    The response R = V - zero follows R = G P^n near -15 dBm, with n from
+    the -16 and -14 dBm points, so an output reads as
+    P = -15 + 10 log10(R / R(-15)) / n dBm.
+    """
+    responses = {"-16 dBm": m16 - zero, "-15 dBm": m15 - zero,
+                 "-14 dBm": m14 - zero}
+    responses.update({f"{label} C": output - zero
+                      for (label, _), output in zip(DRIFT_TEMPS, outputs)})
+    for label, response in responses.items():
+        if response <= 0:
+            fail(f"response at {label} is {response * 1e3:.4g} mV, "
+                 f"not positive")
+
+    law = math.log10(responses["-14 dBm"] / responses["-16 dBm"]) / 0.2
+    if law <= 0:
+        fail(f"power law exponent {law:.4g} is not positive")
+
+    errors = [10 * math.log10(responses[f"{label} C"] / responses["-15 dBm"])
+              / law for label, _ in DRIFT_TEMPS]
+    worst = max([0.0] + [abs(error) for error in errors])
+    figures = [("err_db", worst)]
+    figures += [(f"err_{label}_db", error)
+                for (label, _), error in zip(DRIFT_TEMPS, errors)]
+    figures.append(("law_n", law))
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Test mode, noise, power
+# ----------------------------------------------------------------------------
+
+def testmode_figures(rf_zero, rf_on, test_zero, test_on):
+    rf_step = rf_on - rf_zero
+    test_step = test_on - test_zero
+    if rf_step <= 0:
+        fail(f"77 GHz step is {rf_step * 1e3:.4g} mV, not positive")
+    if test_step <= 0:
+        fail(f"test-mode step is {test_step * 1e3:.4g} mV, not positive")
+    return [
+        ("ratio_db",     20 * math.log10(test_step / rf_step)),
+        ("rf_step_mv",   rf_step * 1e3),
+        ("test_step_mv", test_step * 1e3),
+    ]
+
+
+def noise_figures(noise_rms, zero, m35):
+    response = m35 - zero
+    if noise_rms <= 0:
+        fail(f"integrated noise is {noise_rms:g} V, not positive")
+    if response <= 0:
+        fail(f"response at -35 dBm is {response * 1e3:.4g} mV, "
+             f"not positive")
+
+    # Square law, so output is proportional to input power.
+    mds = -35 + 10 * math.log10(3 * noise_rms / response)
+    return [
+        ("mds_dbm",      mds),
+        ("noise_rms_uv", noise_rms * 1e6),
+        ("resp_m35_mv",  response * 1e3),
+    ]
+
+
+def power_figures(supply, current_zero, current_m5):
+    if supply <= 0:
+        fail(f"supply is {supply:g} V, not positive")
+    for label, current in (("no input", current_zero),
+                           ("-5 dBm", current_m5)):
+        if current <= 0:
+            fail(f"supply current at {label} is {current:g} A, "
+                 f"not positive")
+    return [
+        ("mission_mw", supply * max(current_zero, current_m5) * 1e3),
+        ("zero_mw",    supply * current_zero * 1e3),
+        ("m5_mw",      supply * current_m5 * 1e3),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Loop gain by Tian's method
+# ----------------------------------------------------------------------------
+
+TIAN_COLUMNS = 8
+
+
+def read_tian(path):
+    """Frequency and the complex v1, i1, v2, i2 of one probe file."""
+    names, data = read_waveform(path, "frequency")
+    if len(names) != 1 + TIAN_COLUMNS:
+        fail(f"{Path(path).name}: expected frequency and {TIAN_COLUMNS} "
+             f"columns, got {len(names)} in all")
+    frequency = data[:, 0]
+    if frequency[0] <= 0:
+        fail(f"{Path(path).name}: frequencies must be positive")
+    v1, i1, v2, i2 = (data[:, column] + 1j * data[:, column + 1]
+                      for column in range(1, TIAN_COLUMNS, 2))
+    return frequency, v1, i1, v2, i2
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    # The probe breaks the loop between the driving side, which stays on
+    # break node x, and the loop's input b. It is written as
+    #   vprobe b x dc 0 ac 1     (run 1, iprobe at ac 0)
+    #   iprobe 0 x dc 0 ac 1     (run 2, vprobe at ac 0)
+    # and v = v(x), i = i(vprobe), ngspice's current from b through the
+    # source into x. With A = v1, B = -i1, C = v2, D = -i2, Tian's result
+    #   T = (2 (AD - BC) - A + D) / (2 (BC - AD) + A - D + 1)
+    # is the return ratio, positive at low frequency in a negative-feedback
+    # loop, so the phase margin is 180 deg plus the phase of T.
+    a, b, c, d = v1, -i1, v2, -i2
+    return ((2 * (a * d - b * c) - a + d)
+            / (2 * (b * c - a * d) + a - d + 1))
+
+
+def phase_margin(frequency, gain):
+    """Least phase margin over the unity crossings of |T| and its frequency."""
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        fail("loop gain is zero or not finite")
+    if magnitude[0] < 1:
+        fail(f"loop gain is {magnitude[0]:.3g} at the lowest frequency "
+             f"{frequency[0]:g} Hz, below unity")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        fail(f"loop gain phase is {phase[0]:.0f} deg at the lowest "
+             f"frequency, so this is not a negative-feedback loop (or the "
+             f"probe is reversed)")
+
+    log_f = np.log10(frequency)
+    log_m = np.log10(magnitude)
+    crossings = np.flatnonzero(np.sign(log_m[:-1]) != np.sign(log_m[1:]))
+    if crossings.size == 0:
+        fail(f"loop gain never falls to unity up to {frequency[-1]:g} Hz")
+
+    margins = []
+    for index in crossings:
+        share = log_m[index] / (log_m[index] - log_m[index + 1])
+        log_fc = log_f[index] + share * (log_f[index + 1] - log_f[index])
+        phase_fc = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append((180.0 + phase_fc, 10 ** log_fc))
+    return min(margins)
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def report(figures):
+    """Print `name = number` lines once every figure is known and finite."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            fail(f"{name} came out as {value}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Report the figures that main() returns; a MeasureError becomes a
+    message on stderr and exit status 1, with nothing on stdout."""
+    try:
+        report(main())
+    except MeasureError as error:
+        print(f"{Path(sys.argv[0]).name}: {error}", file=sys.stderr)
+        sys.exit(1)

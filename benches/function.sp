@@ -10,23 +10,33 @@ v_en_b     EN_B    0       {vdig}
 v_tone     TONE    0       0
 
 * Burst of -15 dBm (0.1125 V open circuit) with a 50 ps edge
-v_env      ENV     0       pwl(0 0 4u 0 4.00005u 0.1125)
+v_env      ENV     0       pwl(0 0 15u 0 15.00005u 0.1125)
 
-* Step marks
-* The pulse's edges put a time point every 1 ps from the burst on, so the
-* carrier is resolved there while the ramp runs on large steps.
-v_mark     MARK    0       pulse(0 1 3.998u 1p 1p 0 2p)
-r_mark     MARK    0       1k
+* A truncation-error tolerance of 1 resolves the carrier within 1 % of a run
+* held to 1 ps steps, while the ramp still takes large steps
+.options trtol=1
 
 .control
 set num_threads=1
-save v(OUT)
-tran 1p 4.025u 0 10n
-meas tran zero_v  avg v(OUT) from=3.99u  to=4u
-meas tran burst_v avg v(OUT) from=4.02u  to=4.025u
+save v(OUT) v(x_dut.xcore.xdet.base) v(x_dut.det) v(x_dut.xsub.pb_d) v(x_dut.xsub.pc)
+tran 1p 15.025u 0 10n
+meas tran zero_v  avg v(OUT) from=14.99u to=15u
+meas tran burst_v avg v(OUT) from=15.02u to=15.025u
 let response_mv = (burst_v - zero_v)*1000
 echo "zero_level_v = $&zero_v"
 echo "response_mv = $&response_mv"
+
+* Forward VBC of the detector and of the pair's DET side, worst of no input
+* and the burst
+let vbc_detector = v(x_dut.xcore.xdet.base) - v(x_dut.det)
+let vbc_pair = v(x_dut.xsub.pb_d) - v(x_dut.xsub.pc)
+meas tran vbc_det_max  max vbc_detector from=14.99u to=15.025u
+meas tran vbc_pair_max max vbc_pair     from=14.99u to=15.025u
+let vbc_max_mv = vbc_det_max*1000
+if vbc_pair_max > vbc_det_max
+  let vbc_max_mv = vbc_pair_max*1000
+end
+echo "vbc_max_mv = $&vbc_max_mv"
 .endc
 
 .end

@@ -19,8 +19,8 @@ xr_dc      RF_RET GND  GND   rppd     w=2u    l=1.27u
 * 0.7 pF grounds the coil's cold end at 77 GHz and stays above 200 Ohm at 1 GHz
 xc_ret     RF_RET GND        cap_cmim w=21.5u l=21.5u
 
-* Reference path copies the coil's 5 Ohm of DC loss and RDC
-xr_coil_r  E_REF E_REF2 GND  rppd     w=40u   l=0.5u
+* Reference path copies the coil's 3.6 Ohm of DC loss and RDC
+xr_coil_r  E_REF E_REF2 GND  rppd     w=56u   l=0.5u
 xr_dc_r    E_REF2 GND  GND   rppd     w=2u    l=1.27u
 
 * ----------------------------------------------------------------------------

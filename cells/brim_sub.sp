@@ -56,11 +56,15 @@ xr_load    VCC   PC    GND   rppd     w=1u    l=17.42u
 * ITAIL arrives as 40 uA of IPTAT2, and the tail is 12 times that
 xm_tail_in ITAIL ITAIL GND GND sg13_lv_nmos w=8u   l=1u ng=2
 + as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
+* The single-ended output takes half of any tail noise, so the tail gates
+* sit behind an 80 kHz low-pass that strips the squarer loop's noise.
+xr_tail_f  ITAIL TAIL_G GND  rhigh    w=0.5u  l=147u
+xc_tail_f  TAIL_G GND        cap_cmim w=57.7u l=57.7u
 * 96/1 keeps the tail out of triode at 0.12 V of drain
-xm_tail    TAIL  ITAIL GND GND sg13_lv_nmos w=96u  l=1u ng=24
+xm_tail    TAIL  TAIL_G GND GND sg13_lv_nmos w=96u  l=1u ng=24
 + as=17p   ad=17p   ps=128u pd=128u
-xm_tail_x  TAIL_X ITAIL GND GND sg13_lv_nmos w=24u l=1u ng=6
-+ as=4.3p  ad=4.3p  ps=32u  pd=32u
+xm_tail_x  TAIL_X TAIL_G GND GND sg13_lv_nmos w=48u l=1u ng=12
++ as=8.5p  ad=8.5p  ps=64u  pd=64u
 
 * IEF arrives as 40 uA of IPTAT
 xm_ef_in   IEF   IEF   GND GND sg13_lv_nmos w=8u   l=1u ng=2
@@ -81,8 +85,10 @@ xq_ef      VCC   PC    OUT   GND  npn13G2 Nx=8
 * ----------------------------------------------------------------------------
 * Zero-level replica
 * ----------------------------------------------------------------------------
-* Half of one side of the pair, of its load and of the follower, at zero
-* signal. Its own divider keeps its base current off the pair's REF divider,
+* A half-size pair, with half of the pair's load and of the follower on its
+* DET side, at zero signal. Its REF side keeps the real pair's unequal VCE,
+* whose Early effect would otherwise put 16 mV between the two outputs at
+* fast_hot. Its own divider keeps its base current off the pair's REF divider,
 * and an equal dummy divider on DET keeps the two collectors loaded alike.
 xr_top_x   REF   PB_X  GND   rppd     w=1u    l=67.5u
 xr_bot_x   PB_X  GND   GND   rppd     w=1u    l=159.7u
@@ -93,6 +99,10 @@ xq_x1      PC_X  PB_X  EX1   GND  npn13G2 Nx=1
 xq_x2      PC_X  PB_X  EX2   GND  npn13G2 Nx=1
 xr_ex1     EX1   TAIL_X GND  rppd     w=1u    l=0.65u
 xr_ex2     EX2   TAIL_X GND  rppd     w=1u    l=0.65u
+xq_x3      VCC   PB_X  EX3   GND  npn13G2 Nx=1
+xq_x4      VCC   PB_X  EX4   GND  npn13G2 Nx=1
+xr_ex3     EX3   TAIL_X GND  rppd     w=1u    l=0.65u
+xr_ex4     EX4   TAIL_X GND  rppd     w=1u    l=0.65u
 xr_load_x  VCC   PC_X  GND   rppd     w=1u    l=35.12u
 xq_ef_x    VCC   PC_X  OUT_X GND  npn13G2 Nx=4
 * 40 kOhm copies half of the 20 kOhm output load
@@ -122,8 +132,8 @@ xm_amp_md  AMP_D AMP_D GND GND sg13_lv_nmos w=4u l=2u ng=1
 + as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
 xm_amp_mo  AMP_O AMP_D GND GND sg13_lv_nmos w=4u l=2u ng=1
 + as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
-* Dominant pole of the servo loop
-xc_amp     AMP_O GND         cap_cmim w=36u   l=36u
+* Dominant pole of the servo loop, 10 pF for a crossover near 4 MHz
+xc_amp     AMP_O GND         cap_cmim w=81.6u l=81.6u
 
 * Bleed control
 * The amplifier's output cannot reach the bleed gates' range near VCC, so
@@ -131,20 +141,29 @@ xc_amp     AMP_O GND         cap_cmim w=36u   l=36u
 * device runs at the mirror's current density, which keeps the amplifier's
 * systematic offset small, and a thick-oxide cascode with its gate on VCC
 * keeps its drain below 1 V.
-xm_ctl     CTL   AMP_O GND GND sg13_lv_nmos w=16u l=2u ng=4
+* labelled probe, loop break for the stability bench
+v_servo_probe  CTL_G AMP_O 0
+i_servo_inject GND   AMP_O 0
+xm_ctl     CTL   CTL_G GND GND sg13_lv_nmos w=16u l=2u ng=4
 + as=2.8p  ad=2.8p  ps=22u  pd=22u
 xm_ctl_c   BLEED VCC   CTL GND sg13_hv_nmos w=16u l=0.5u ng=4
 + as=2.8p  ad=2.8p  ps=22u  pd=22u
-xm_ctl_d   BLEED BLEED VCC VCC sg13_hv_pmos w=7.5u l=0.5u ng=1
-+ as=2.6p  ad=2.6p  ps=16u  pd=16u
+xm_ctl_d   BLEED BLEED VCC VCC sg13_lv_pmos w=15u l=0.5u ng=2
++ as=2.6p  ad=2.6p  ps=19u  pd=19u
 xc_bleed   BLEED VCC         cap_cmim w=20u   l=20u
 
-* Bleeds, real and replica at two to one
-* 60/0.5 carries the 0.3 mA that the 125 C tail needs within 1 V of VSG
-xm_bleed   PC    BLEED VCC VCC sg13_hv_pmos w=60u l=0.5u ng=6
-+ as=10.8p ad=10.8p ps=72u  pd=72u
-xm_bleed_x PC_X  BLEED VCC VCC sg13_hv_pmos w=30u l=0.5u ng=3
-+ as=5.4p  ad=5.4p  ps=36u  pd=36u
+* Bleeds, real and replica at eight and four times the control diode
+* Thin oxide holds because a bleed's drain cannot fall below the saturated
+* pair's collector, about 0.3 V. Weak inversion keeps the real bleed in
+* saturation up to 0.2 V of VSD at full output swing. The real bleed lies
+* outside the loop, so its gate is low-passed at 2 MHz to keep the control
+* diode's and the servo's noise off the output.
+xr_bleed_f BLEED BLEED_F VCC rhigh    w=0.5u  l=7.35u
+xc_bleed_f BLEED_F VCC       cap_cmim w=51.6u l=51.6u
+xm_bleed   PC    BLEED_F VCC VCC sg13_lv_pmos w=120u l=0.5u ng=16
++ as=20.4p ad=20.4p ps=136u pd=136u
+xm_bleed_x PC_X  BLEED VCC VCC sg13_lv_pmos w=60u  l=0.5u ng=8
++ as=10.2p ad=10.2p ps=68u  pd=68u
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -95,7 +95,7 @@ xcsq     sqone sqtwo cap_cmim w=18u l=18u
 
 * labelled probe, loop break for the stability bench
 vsq_probe   psq   sqtwo 0
-isq_inject  GND   psq 0
+isq_inject  GND   sqtwo 0
 
 * ----------------------------------------------------------------------------
 * Zero-TC servo current
@@ -113,7 +113,7 @@ xmztl2   ztout ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p
 
 * labelled probe, loop break for the stability bench
 vzt_probe   pzt   ztout 0
-izt_inject  GND   pzt 0
+izt_inject  GND   ztout 0
 
 * R2 current source and its output copy
 xmztf    vres   pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -143,12 +143,12 @@ xmrep3   vcol pgate VCC VCC sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u 
 * replica, Nx=1 matches Nx=4 at 4x current
 xqrep    vcol vrepb vrepe GND npn13G2 Nx=1
 xrrepb   VB    vrepb GND rppd w=1u l=15.3u
-* 820 Ohm is four times the cell's 200 Ohm RDC and 5 Ohm of coil
-xrrepe   vrepe GND   GND rppd w=1u l=2.885u
+* 814 Ohm is four times the cell's 200 Ohm RDC and 3.6 Ohm of coil
+xrrepe   vrepe GND   GND rppd w=1u l=2.862u
 
 * labelled probe, loop break for the stability bench
 vvb_probe   vcolg vcol  0
-ivb_inject  GND  vcolg 0
+ivb_inject  GND   vcol  0
 
 * The hv sense device holds vcol near VB so the replica keeps its VCE.
 xmvsense vdrv  vcolg GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -349,6 +349,68 @@ def power_figures(supply, current_zero, current_m5):
 
 
 # ----------------------------------------------------------------------------
+# Input match
+# ----------------------------------------------------------------------------
+
+S11_BAND       = (76e9, 81e9)
+S11_MIN_POINTS = 21
+S11_SOURCE     = 50.0
+S11_REFERENCE  = 50.0
+
+# Printed frequencies carry nine digits, so the band edges get this slack.
+S11_EDGE_SLACK = 1e-6
+
+
+def read_port(path):
+    """Frequency and the complex v(PORT) of a frequency, real, imaginary
+    wrdata file."""
+    names, data = read_waveform(path, "frequency")
+    if len(names) != 3:
+        fail(f"{Path(path).name}: expected frequency, real and imaginary "
+             f"columns, got {' '.join(names)}")
+    frequency = data[:, 0]
+    if frequency[0] <= 0:
+        fail(f"{Path(path).name}: frequencies must be positive")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def port_reflection(measured, source=S11_SOURCE, reference=S11_REFERENCE):
+    """Reflection coefficient of the port alone against reference.
+
+    measured is the port impedance in parallel with the bench's source
+    resistor. Working in admittance keeps an open port finite.
+    """
+    if np.any(measured == 0):
+        fail("measured impedance is zero, so the port is a short")
+    admittance = 1 / measured - 1 / source
+    return (1 - reference * admittance) / (1 + reference * admittance)
+
+
+def s11_figures(frequency, measured):
+    low, high = S11_BAND
+    slack = S11_EDGE_SLACK * high
+    if frequency[0] > low + slack or frequency[-1] < high - slack:
+        fail(f"data run from {frequency[0] / 1e9:.4g} to "
+             f"{frequency[-1] / 1e9:.4g} GHz, which does not cover "
+             f"{low / 1e9:g} to {high / 1e9:g} GHz")
+
+    inside = (frequency >= low - slack) & (frequency <= high + slack)
+    if np.count_nonzero(inside) < S11_MIN_POINTS:
+        fail(f"{np.count_nonzero(inside)} points in {low / 1e9:g} to "
+             f"{high / 1e9:g} GHz, fewer than {S11_MIN_POINTS}")
+
+    # Floor at -200 dB so that an exact match stays a finite figure.
+    magnitude = np.abs(port_reflection(measured[inside]))
+    level = 20 * np.log10(np.maximum(magnitude, 1e-10))
+    worst = int(np.argmax(level))
+    return [
+        ("s11_max_db",    float(level[worst])),
+        ("s11_min_db",    float(np.min(level))),
+        ("s11_worst_ghz", float(frequency[inside][worst] / 1e9)),
+    ]
+
+
+# ----------------------------------------------------------------------------
 # Loop gain by Tian's method
 # ----------------------------------------------------------------------------
 

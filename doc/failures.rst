@@ -1,0 +1,131 @@
+==============================
+Brim design failures and fixes
+==============================
+
+Each entry below is a failure met while the first circuit was designed, with
+its cause and the fix that was made. The figures come from schematic runs of
+the project's benches, or of block decks run outside the sign-off command
+where an entry says so.
+
+1. Detector and pair
+====================
+
+1.1 Square-law response a quarter of the plan's
+   At 0.4 mA and RDC of 260 Ohm the -30 dBm step was 2.9 uA against the
+   7 to 8 uA budgeted. The rectified current also flows in RDC, which lifts
+   the emitter and cuts the step by 1 + RDC/re. RDC was set to 200 Ohm with
+   the cell current at 0.2 mA, where re is 130 Ohm.
+
+1.2 Transfer range too wide for the output swing
+   The rectified current rose 150 times from -30 to -5 dBm at 0.4 mA. The
+   amplitude law sets in earlier at a lower cell current, so 0.2 mA gave 125
+   and half the cell power. The input network was rematched for that current.
+
+1.3 Pair saturated at zero input
+   With its bases on DET near VCC the pair's forward VBC was above 0.4 V. A
+   compensated 0.70 divider now feeds each base, and the reference side's
+   collectors go straight to VCC. The function bench prints the worst forward
+   VBC, 129 mV at typical.
+
+2. Zero-level servo
+===================
+
+2.1 Servo out of range at the first operating point
+   The replica output stayed at 0.123 V with the bleed fully on, because the
+   thick-oxide bleed gave only 46 uA at full gate drive. The bleeds became
+   wide thin-oxide devices in weak inversion.
+
+2.2 Real output 2.5 mV of DET away from the replica
+   The replica's own divider loaded REF and not DET. An equal dummy divider
+   now loads DET.
+
+2.3 Replica tail off by half
+   The tail mirrors mixed 5 um and 10 um fingers and one ratio was wrong.
+   Every mirror in the subtractor is now built of 4 um fingers, so each ratio
+   is a finger count.
+
+2.4 15 mV of systematic servo offset
+   The thick-oxide input pair's single stage had too little gain, and its
+   output sat far from the mirror diode's voltage. Thin-oxide inputs with a
+   control device at the mirror's current density left 6 mV.
+
+2.5 Servo loop margin of 22 degrees
+   The bleed-control diode's node made a pole at 16 MHz, above the 20 MHz
+   crossover. A 10 pF dominant-pole capacitor moved the crossover to 5.7 MHz
+   with 70 degrees at typical.
+
+2.6 Real output 16 mV above the replica at fast_hot
+   The pair's reference side ran at 1.2 V of VCE and its DET side at 0.44 V,
+   so the Early effect split the tail unequally, which a one-sided replica
+   cannot copy. The replica is now a half-size pair whose reference side also
+   goes to VCC, and the two outputs agree within 1 mV at all three corners.
+
+2.7 Top slope ratio of 1.21 at fast_hot
+   At full swing the thick-oxide bleed entered triode and took current away
+   from the output. The weak-inversion bleed stays in saturation down to
+   0.2 V, which restored 1.73.
+
+3. Noise
+========
+
+3.1 Minimum detectable input of -25.6 dBm
+   The squarer loop's noise reached OUT through the tail, because a
+   single-ended output takes half of the tail's noise. An 80 kHz low-pass on
+   the tail gates and a 2 MHz low-pass on the real bleed's gate (the servo
+   cancels tail noise that both pairs share below that) cut the output noise
+   from 2.85 mV to 0.81 mV rms.
+
+4. Input match
+==============
+
+4.1 S11 of -7.7 dB at slow_cold
+   The match, centred for a lone cell, fell off towards 81 GHz once the
+   whole circuit loaded it. The coil went from 150 to 110 pH and the series
+   capacitor from 50 to 58 fF, for -17.5 dB at the worst corner.
+
+5. Bias generator
+=================
+
+5.1 Squarer law 12 % off at -40 C
+   The single-stage loop amplifier had a gain near 13, so the mismatch of its
+   output level showed as input offset. A second stage at the load's current
+   density was added, with Miller compensation.
+
+5.2 Residual squarer offset of 5 %
+   The second stage's sink saw 0.8 V of drain against the tails' 0.47 V. It
+   is now cascoded from the VBE(IPTAT) node.
+
+5.3 Zero-TC loop oscillating in the start-up transient
+   Its Miller capacitor put a right-half-plane zero near 16 MHz. A 20 kOhm
+   nulling resistor gave 49 to 78 degrees.
+
+5.4 VB replica loop at 48 degrees at slow_cold
+   The Miller capacitor was too small for the VB load. It went from 0.6 to
+   1.2 pF.
+
+5.5 ISERVO times rppd rising 6 mV over temperature
+   A flat ISERVO does not cancel the rppd's positive coefficient. The PTAT
+   share was trimmed, which holds the 0.15 V reference within 3 mV.
+
+6. Test path
+============
+
+6.1 Test path leaking 2 to 15 uA at fast_hot
+   Thin-oxide drain junctions leaked with the idle emitter near 1 V. The
+   mirror and the enable switch became thick-oxide devices, for 0.02 uA.
+
+6.2 TEST_EN edge of 8 to 13 ns
+   The 800 um switch gate hung on the kit inverter. A two-stage thick-oxide
+   buffer on VCC now drives it, for a 1.4 to 2.4 ns edge.
+
+7. Benches
+==========
+
+7.1 Loop gain of 0.5 at 1 kHz from the squarer's probe
+   The bias block injected its probe current into the loop's input and the
+   post script assumed the driving node. Every probe now injects into the
+   driving node, as the stability bench describes.
+
+7.2 Noise analysis aborted
+   ngspice needs an AC value on the noise analysis's input source. The tone
+   source carries ac 1.

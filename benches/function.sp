@@ -1,4 +1,7 @@
 * function: whole Brim from a supply ramp, -15 dBm 77 GHz burst
+* ============================================================================
+* function.sp        whole Brim from a supply ramp
+* ============================================================================
 
 .include cells/brim.sp
 .include benches/input_network.sp

@@ -1,4 +1,7 @@
 * stability: loop gain of every feedback loop in Brim, Tian probes
+* ============================================================================
+* stability.sp       loop gain of every feedback loop
+* ============================================================================
 
 .include cells/brim.sp
 .include benches/input_network.sp

@@ -1,4 +1,7 @@
 * transfer: 77 GHz staircase from -31 to -4 dBm in 1 dB steps
+* ============================================================================
+* transfer.sp        77 GHz staircase, -31 to -4 dBm
+* ============================================================================
 
 .include cells/brim.sp
 .include benches/input_network.sp

@@ -30,41 +30,43 @@ xq_d1      PC    PB_D  ED1   GND  npn13G2 Nx=1
 xq_d2      PC    PB_D  ED2   GND  npn13G2 Nx=1
 xq_d3      PC    PB_D  ED3   GND  npn13G2 Nx=1
 xq_d4      PC    PB_D  ED4   GND  npn13G2 Nx=1
-xr_ed1     ED1   TAIL  GND   rppd     w=1u    l=0.65u
-xr_ed2     ED2   TAIL  GND   rppd     w=1u    l=0.65u
-xr_ed3     ED3   TAIL  GND   rppd     w=1u    l=0.65u
-xr_ed4     ED4   TAIL  GND   rppd     w=1u    l=0.65u
+xr_ed1     ED1   TAIL  GND   rppd     w=1u    l=1.27u
+xr_ed2     ED2   TAIL  GND   rppd     w=1u    l=1.27u
+xr_ed3     ED3   TAIL  GND   rppd     w=1u    l=1.27u
+xr_ed4     ED4   TAIL  GND   rppd     w=1u    l=1.27u
 
 * Reference side collectors go straight to VCC, so they cannot saturate
 xq_r1      VCC   PB_R  ER1   GND  npn13G2 Nx=1
 xq_r2      VCC   PB_R  ER2   GND  npn13G2 Nx=1
 xq_r3      VCC   PB_R  ER3   GND  npn13G2 Nx=1
 xq_r4      VCC   PB_R  ER4   GND  npn13G2 Nx=1
-xr_er1     ER1   TAIL  GND   rppd     w=1u    l=0.65u
-xr_er2     ER2   TAIL  GND   rppd     w=1u    l=0.65u
-xr_er3     ER3   TAIL  GND   rppd     w=1u    l=0.65u
-xr_er4     ER4   TAIL  GND   rppd     w=1u    l=0.65u
+xr_er1     ER1   TAIL  GND   rppd     w=1u    l=1.27u
+xr_er2     ER2   TAIL  GND   rppd     w=1u    l=1.27u
+xr_er3     ER3   TAIL  GND   rppd     w=1u    l=1.27u
+xr_er4     ER4   TAIL  GND   rppd     w=1u    l=1.27u
 
 * Pair load
-* 4 kOhm gives a 0.58 V standing drop from the -40 C tail before any bleed
-xr_load    VCC   PC    GND   rppd     w=1u    l=17.42u
+* 6.1 kOhm gives 0.78 V of standing drop from the slow_cold tail at -40 C
+* before any bleed, above the 0.59 V that the zero level needs at 1.58 V
+xr_load    VCC   PC    GND   rppd     w=1u    l=23.3u
 
 * ----------------------------------------------------------------------------
 * Tail and follower sinks
 * ----------------------------------------------------------------------------
 * Every mirror here is built of 4 um fingers, so the ratios are finger counts
 * ITAIL arrives as 40 uA of IPTAT2, and the tail is 12 times that
-xm_tail_in ITAIL ITAIL GND GND sg13_lv_nmos w=8u   l=1u ng=2
-+ as=1.4p  ad=1.4p  ps=10.7u pd=10.7u
+xm_tail_in ITAIL ITAIL GND GND sg13_lv_nmos w=16u  l=2u ng=4
++ as=2.8p  ad=2.8p  ps=21u  pd=21u
 * The single-ended output takes half of any tail noise, so the tail gates
-* sit behind an 80 kHz low-pass that strips the squarer loop's noise.
-xr_tail_f  ITAIL TAIL_G GND  rhigh    w=0.5u  l=147u
+* sit behind a 160 kHz low-pass that strips the squarer loop's noise.
+xr_tail_f  ITAIL TAIL_G GND  rhigh    w=0.5u  l=73.5u
 xc_tail_f  TAIL_G GND        cap_cmim w=57.7u l=57.7u
-* 96/1 keeps the tail out of triode at 0.12 V of drain
-xm_tail    TAIL  TAIL_G GND GND sg13_lv_nmos w=96u  l=1u ng=24
+* 2 um length for matching between the tail and the replica's tail, whose
+* difference moves the zero level by the whole standing drop
+xm_tail    TAIL  TAIL_G GND GND sg13_lv_nmos w=192u l=2u ng=48
++ as=34p   ad=34p   ps=256u pd=256u
+xm_tail_x  TAIL_X TAIL_G GND GND sg13_lv_nmos w=96u l=2u ng=24
 + as=17p   ad=17p   ps=128u pd=128u
-xm_tail_x  TAIL_X TAIL_G GND GND sg13_lv_nmos w=48u l=1u ng=12
-+ as=8.5p  ad=8.5p  ps=64u  pd=64u
 
 * IEF arrives as 40 uA of IPTAT
 xm_ef_in   IEF   IEF   GND GND sg13_lv_nmos w=8u   l=1u ng=2
@@ -97,13 +99,13 @@ xr_bot_y   PB_Y  GND   GND   rppd     w=1u    l=159.7u
 xc_bot_x   PB_X  GND         cap_cmim w=20u   l=20u
 xq_x1      PC_X  PB_X  EX1   GND  npn13G2 Nx=1
 xq_x2      PC_X  PB_X  EX2   GND  npn13G2 Nx=1
-xr_ex1     EX1   TAIL_X GND  rppd     w=1u    l=0.65u
-xr_ex2     EX2   TAIL_X GND  rppd     w=1u    l=0.65u
+xr_ex1     EX1   TAIL_X GND  rppd     w=1u    l=1.27u
+xr_ex2     EX2   TAIL_X GND  rppd     w=1u    l=1.27u
 xq_x3      VCC   PB_X  EX3   GND  npn13G2 Nx=1
 xq_x4      VCC   PB_X  EX4   GND  npn13G2 Nx=1
-xr_ex3     EX3   TAIL_X GND  rppd     w=1u    l=0.65u
-xr_ex4     EX4   TAIL_X GND  rppd     w=1u    l=0.65u
-xr_load_x  VCC   PC_X  GND   rppd     w=1u    l=35.12u
+xr_ex3     EX3   TAIL_X GND  rppd     w=1u    l=1.27u
+xr_ex4     EX4   TAIL_X GND  rppd     w=1u    l=1.27u
+xr_load_x  VCC   PC_X  GND   rppd     w=1u    l=46.9u
 xq_ef_x    VCC   PC_X  OUT_X GND  npn13G2 Nx=4
 * 40 kOhm copies half of the 20 kOhm output load
 xr_out_x   OUT_X GND   GND   rppd     w=1u    l=153.6u
@@ -135,20 +137,21 @@ xm_amp_mo  AMP_O AMP_D GND GND sg13_lv_nmos w=4u l=2u ng=1
 * Dominant pole of the servo loop, 10 pF for a crossover near 4 MHz
 xc_amp     AMP_O GND         cap_cmim w=81.6u l=81.6u
 
+* labelled probe, loop break for the stability bench
+v_servo_probe  CTL_G AMP_O 0
+i_servo_inject GND   AMP_O 0
+
 * Bleed control
 * The amplifier's output cannot reach the bleed gates' range near VCC, so
 * it steers a current that a PMOS diode mirrors into the bleeds. The control
 * device runs at the mirror's current density, which keeps the amplifier's
 * systematic offset small, and a thick-oxide cascode with its gate on VCC
 * keeps its drain below 1 V.
-* labelled probe, loop break for the stability bench
-v_servo_probe  CTL_G AMP_O 0
-i_servo_inject GND   AMP_O 0
 xm_ctl     CTL   CTL_G GND GND sg13_lv_nmos w=16u l=2u ng=4
 + as=2.8p  ad=2.8p  ps=22u  pd=22u
 xm_ctl_c   BLEED VCC   CTL GND sg13_hv_nmos w=16u l=0.5u ng=4
 + as=2.8p  ad=2.8p  ps=22u  pd=22u
-xm_ctl_d   BLEED BLEED VCC VCC sg13_lv_pmos w=15u l=0.5u ng=2
+xm_ctl_d   BLEED BLEED VCC VCC sg13_lv_pmos w=22.5u l=0.5u ng=3
 + as=2.6p  ad=2.6p  ps=19u  pd=19u
 xc_bleed   BLEED VCC         cap_cmim w=20u   l=20u
 
@@ -160,9 +163,9 @@ xc_bleed   BLEED VCC         cap_cmim w=20u   l=20u
 * diode's and the servo's noise off the output.
 xr_bleed_f BLEED BLEED_F VCC rhigh    w=0.5u  l=7.35u
 xc_bleed_f BLEED_F VCC       cap_cmim w=51.6u l=51.6u
-xm_bleed   PC    BLEED_F VCC VCC sg13_lv_pmos w=120u l=0.5u ng=16
+xm_bleed   PC    BLEED_F VCC VCC sg13_lv_pmos w=180u l=0.5u ng=24
 + as=20.4p ad=20.4p ps=136u pd=136u
-xm_bleed_x PC_X  BLEED VCC VCC sg13_lv_pmos w=60u  l=0.5u ng=8
+xm_bleed_x PC_X  BLEED VCC VCC sg13_lv_pmos w=90u  l=0.5u ng=12
 + as=10.2p ad=10.2p ps=68u  pd=68u
 
 * ----------------------------------------------------------------------------

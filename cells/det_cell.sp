@@ -16,10 +16,10 @@ xc_base   base GND            cap_cmim w=25.4u l=25.4u
 
 * Collector load
 * 100 Ohm puts the -5 dBm rectified step near 70 mV at C. The silicided
-* share (+3100 ppm/K) raises the gain by a third from -40 to 125 C, against
-* the detector's square-law responsivity, which falls as 1/T.
-xr_load_s VCC  C_MID GND      rsil    w=2u    l=15.4u
-xr_load_p C_MID C   GND       rppd    w=4u    l=0.38u
+* 80 % (+3100 ppm/K) raises the gain by half from -40 to 125 C, against the
+* detector's square-law responsivity, which falls as 1/T.
+xr_load_s VCC  C_MID GND      rsil    w=2u    l=21.6u
+xr_load_p C_MID C   GND       rppd    w=8u    l=0.35u
 
 * Envelope filter
 * 0.3 pF with the load is a 5 GHz pole, which strips the carrier

@@ -34,9 +34,10 @@ circuit, and the bench, row or run that covers it.
        load; a fully degenerated pair is flat and leaves the slope short at
        fast_hot.
      - Blocks transfer_slope at fast_hot
-     - 120 Ohm between the pair's emitters (its own 2VT/ITAIL is 108 Ohm) on
-       an IPTAT2 tail, cells on IPTAT. The detector load also carries a
-       silicided share, which adds gain at high temperature.
+     - 100 Ohm in each emitter of the pair, about its own 2VT/ITAIL of
+       108 Ohm at 27 C, on an IPTAT2 tail, with the cells on IPTAT. The
+       detector load is 80 % silicided poly, which adds gain at high
+       temperature.
      - transfer bench at every corner; drift bench.
    * - DR3
      - The output follower's VBE moves the zero level by 3 to 5 dB of
@@ -80,7 +81,8 @@ circuit, and the bench, row or run that covers it.
      - The kit draws each npn13G2's area spread whatever its Nx, so a pair
        offset drifts after calibration.
      - Blocks drift
-     - Four Nx = 1 instances a side in the pair and in the replica pair.
+     - Four Nx = 1 instances a side in the pair, two a side in the replica
+       pair. The row is still open (see the failure log).
      - drift row, 12 samples at each corner.
    * - DR10
      - A slope-ratio bar of 1.0 passes a pair that is 24 % compressed.
@@ -129,8 +131,8 @@ cases, each checked here by the shortest simulation that shows it.
      - The bleeds can only raise OUT, so a tail too small at -40 C and 1.58 V
        leaves the servo out of range.
      - Costs drift at -15 dBm
-     - Fixed. The pair load gives 0.65 V of standing drop from the -40 C
-       tail before any bleed, above the 0.59 V needed at 1.58 V.
+     - Fixed. The pair load gives 0.78 V of standing drop from the slow_cold
+       tail at -40 C before any bleed, above the 0.59 V needed at 1.58 V.
      - project row zero_level at both supply ends and temperature ends.
    * - R4
      - A model fitted to the transfer curve it is judged against hides a

@@ -65,15 +65,39 @@ where an entry says so.
    from the output. The weak-inversion bleed stays in saturation down to
    0.2 V, which restored 1.73.
 
+2.8 Zero level out of range at -40 C and 1.58 V
+   The first pair load gave 0.59 V of standing drop from the slow_cold tail,
+   just the drop that the zero level needs there, so the servo ran out of
+   range and OUT rested at 0.47 V. The load went from 4.6 to 6.1 kOhm, with
+   100 Ohm of degeneration a side to keep the gain, for 0.78 V of drop.
+
+2.9 Zero level read before it had settled
+   The 80 kHz low-pass on the tail gates took more than 10 us to settle at
+   slow_cold, so the start-up bench read 0.37 V. The low-pass moved to
+   160 kHz, and the zero level is read 30 us after power-up.
+
+2.10 Top slope ratio of 1.06 at fast_hot with degenerated bleeds
+   Source resistors of 200 Ohm under the bleeds, meant to improve their
+   matching, took 70 mV of the headroom that the 0.35 mA bleed needs at full
+   swing. They were removed.
+
+2.11 Drift of 6 dB with mismatch
+   The calibrated zero level spreads with a sigma of 35 mV over the samples,
+   because the pair's and the replica's VBE offsets (about 1.8 and 2.6 mV)
+   are amplified by the pair's gain of 14. At -40 C some samples need a
+   negative bleed and the servo leaves its range. The longer pair load and
+   2 um tail mirrors cut the worst typical sample from 6.2 to 5.0 dB; the
+   row is still open.
+
 3. Noise
 ========
 
 3.1 Minimum detectable input of -25.6 dBm
    The squarer loop's noise reached OUT through the tail, because a
-   single-ended output takes half of the tail's noise. An 80 kHz low-pass on
-   the tail gates and a 2 MHz low-pass on the real bleed's gate (the servo
-   cancels tail noise that both pairs share below that) cut the output noise
-   from 2.85 mV to 0.81 mV rms.
+   single-ended output takes half of the tail's noise. A low-pass on the tail
+   gates and a 2 MHz low-pass on the real bleed's gate (the servo cancels
+   tail noise that both pairs share below that) cut the output noise from
+   2.85 mV to 0.81 mV rms at typical.
 
 4. Input match
 ==============
@@ -118,6 +142,11 @@ where an entry says so.
    The 800 um switch gate hung on the kit inverter. A two-stage thick-oxide
    buffer on VCC now drives it, for a 1.4 to 2.4 ns edge.
 
+6.3 Test-ratio spread of 4.1 dB with an rhigh share in RT
+   Half of RT in rhigh (-2300 ppm/K) flattened the ratio over temperature at
+   typical from 2.3 to 0.9 dB, but rhigh's process spread of 25 % moved the
+   ratio by more between slow_cold and fast_hot. RT went back to rppd.
+
 7. Benches
 ==========
 
@@ -129,3 +158,13 @@ where an entry says so.
 7.2 Noise analysis aborted
    ngspice needs an AC value on the noise analysis's input source. The tone
    source carries ac 1.
+
+7.3 Operating point lost at 85 C in one mismatch draw
+   In one fast_hot sample gmin and source stepping both ended in NaN inside
+   an HBT's thermal node. 10 GOhm from every node to ground, set for all
+   simulations, converges it.
+
+7.4 Function bench's carrier under-resolved
+   Pulse edges meant as time marks set no breakpoints with zero pulse width,
+   so the burst ran on truncation-error steps and read 7 % low. A
+   truncation-error tolerance of 1 reads within 1 % of 1 ps steps.

@@ -1,0 +1,98 @@
+# ============================================================================
+# test_results_table.py  README results table from a sign-off run
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import results_table as rt
+
+HEADER = "row,where,value,unit,netlist\n"
+
+LIMITS = """
+[[spec]]
+name = "rise"
+figure = "step.rise_ns"
+max = 2.0
+unit = "ns"
+
+[[spec]]
+name = "slope"
+figure = "transfer.slope"
+min = 0.7
+
+[[spec]]
+name = "zero"
+figure = "startup.zero_v"
+min = 0.14
+max = 0.16
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def build(tmp_path, values):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    table = write(tmp_path, "values.csv", HEADER + values)
+    return rt.table(rt.read_rows([limits]), rt.read_values(table))
+
+
+def test_known_rows(tmp_path):
+    text = build(tmp_path, "rise,tt,1.2,ns,schematic\nslope,tt,0.8,,schematic\n")
+    assert "| rise | <= 2 ns | 1.2 | not run | not run | schematic |" in text
+    assert "| slope | >= 0.7 | 0.8 |" in text
+
+
+@pytest.mark.parametrize("order", [("0.9", "1.7"), ("1.7", "0.9")])
+def test_max_row_takes_largest_in_both_orders(tmp_path, order):
+    values = "".join(f"rise,tt sample {k},{v},ns,schematic\n" for k, v in enumerate(order))
+    assert "| rise | <= 2 ns | 1.7 |" in build(tmp_path, values)
+
+
+@pytest.mark.parametrize("order", [("0.9", "0.75"), ("0.75", "0.9")])
+def test_min_row_takes_smallest_in_both_orders(tmp_path, order):
+    values = "".join(f"slope,fast_hot temp={t},{v},,schematic\n"
+                     for t, v in zip((-40, 125), order))
+    assert "| slope | >= 0.7 | not run | not run | 0.75 |" in build(tmp_path, values)
+
+
+@pytest.mark.parametrize("order", [("0.141", "0.175"), ("0.175", "0.141")])
+def test_window_row_takes_the_further_side(tmp_path, order):
+    values = "".join(f"zero,slow_cold vdd={d},{v},V,schematic\n"
+                     for d, v in zip((1.43, 1.58), order))
+    assert "| zero | 0.14 to 0.16 | not run | 0.175 |" in build(tmp_path, values)
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(rt.TableError):
+        build(tmp_path, "rise,tt,fast,ns,schematic\n")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(rt.TableError):
+        build(tmp_path, "rise,nokit_corner,1.0,ns,schematic\n")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(rt.TableError):
+        rt.read_values(tmp_path / "absent.csv")
+
+
+def test_wrong_header_fails(tmp_path):
+    path = write(tmp_path, "values.csv", "a,b\n1,2\n")
+    with pytest.raises(rt.TableError):
+        rt.read_values(path)
+
+
+def test_no_rows_fails(tmp_path):
+    path = write(tmp_path, "empty.toml", "kind = 'models'\n")
+    with pytest.raises(rt.TableError):
+        rt.read_rows([path])

@@ -1,0 +1,119 @@
+# ============================================================================
+# results_table.py   README results table from a sign-off run
+# ============================================================================
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+class TableError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_rows(paths):
+    """Spec rows of the limits and configuration files, in file order."""
+    rows = []
+    for path in paths:
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
+        rows.extend(data.get("spec", []))
+    if not rows:
+        raise TableError("no [[spec]] rows found")
+    return rows
+
+
+def read_values(path):
+    """Worst value of each row at each corner, from the run's values.csv."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    reader = csv.DictReader(text.splitlines())
+    needed = {"row", "where", "value", "unit", "netlist"}
+    if not reader.fieldnames or not needed <= set(reader.fieldnames):
+        raise TableError(f"{path}: header lacks {sorted(needed)}")
+    values = {}
+    for line in reader:
+        corner = line["where"].split()[0]
+        if corner not in CORNERS:
+            raise TableError(f"{path}: unknown corner in '{line['where']}'")
+        try:
+            value = float(line["value"])
+        except ValueError:
+            raise TableError(f"{path}: '{line['value']}' is not a number") from None
+        key = (line["row"], corner)
+        values.setdefault(key, []).append((value, line["netlist"]))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def worst(row, entries):
+    """The entry furthest on the failing side of the row's bound."""
+    if "max" in row and "min" not in row:
+        return max(entries)
+    if "min" in row and "max" not in row:
+        return min(entries)
+    low, high = min(entries), max(entries)
+    if abs(high[0] - row["max"]) < abs(low[0] - row["min"]):
+        return low
+    return high
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    return f"<= {row['max']:g}{unit}"
+
+
+def table(rows, values):
+    lines = ["| Row | Limit | tt | slow_cold | fast_hot | From |",
+             "|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = []
+        sources = set()
+        for corner in CORNERS:
+            entries = values.get((row["name"], corner))
+            if not entries:
+                cells.append("not run")
+                continue
+            value, source = worst(row, entries)
+            cells.append(f"{value:.4g}")
+            sources.add(source)
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        origin = ", ".join(sorted(sources)) or "none"
+        lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {origin} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", help="values.csv of a sign-off run")
+    parser.add_argument("configs", nargs="+", help="limits and configuration files")
+    arguments = parser.parse_args(argv)
+    try:
+        print(table(read_rows(arguments.configs), read_values(arguments.values)))
+    except TableError as error:
+        print(f"results_table.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

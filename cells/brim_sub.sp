@@ -25,6 +25,8 @@ xc_bot_r   PB_R  GND         cap_cmim w=33u   l=33u
 * Subtracting pair
 * ----------------------------------------------------------------------------
 * Four Nx=1 instances a side average the kit's per-instance area spread.
+* The npn13G2 Nx=1 table gives 55 GHz of fT at 50 uA and 27 C, near the
+* 60 uA that each instance carries.
 * 400 Ohm on each instance is 100 Ohm a side, near re at the 27 C tail.
 xq_d1      PC    PB_D  ED1   GND  npn13G2 Nx=1
 xq_d2      PC    PB_D  ED2   GND  npn13G2 Nx=1
@@ -81,7 +83,8 @@ xm_amp_in  AMP_B IEF   GND GND sg13_lv_nmos w=4u   l=1u ng=1
 * ----------------------------------------------------------------------------
 * Output follower
 * ----------------------------------------------------------------------------
-* Nx=8 at 0.2 mA runs at a low density, so its VBE leaves more swing at -40 C
+* Nx=8 at 0.2 mA runs at the density of the Nx=4 table's 0.1 mA row, whose
+* VBE of 0.823 V at -40 C leaves about 50 mV more swing than a unit device
 xq_ef      VCC   PC    OUT   GND  npn13G2 Nx=8
 
 * ----------------------------------------------------------------------------
@@ -156,6 +159,8 @@ xm_ctl_d   BLEED BLEED VCC VCC sg13_lv_pmos w=22.5u l=0.5u ng=3
 xc_bleed   BLEED VCC         cap_cmim w=20u   l=20u
 
 * Bleeds, real and replica at eight and four times the control diode
+* At 0.1 mA the real bleed's 360 squares run near an inversion coefficient
+* of 1 (the sg13_lv_pmos table's Ispec is about 0.23 uA a square).
 * Thin oxide holds because a bleed's drain cannot fall below the saturated
 * pair's collector, about 0.3 V. Weak inversion keeps the real bleed in
 * saturation up to 0.2 V of VSD at full output swing. The real bleed lies

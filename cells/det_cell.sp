@@ -5,7 +5,8 @@
 .subckt det_cell C E B VCC GND
 
 * Common-base transistor
-* Nx=4 keeps the self-heating tail of a power step below 3 %
+* Nx=4 keeps the self-heating tail of a power step below 3 %. At 0.2 mA the
+* npn13G2 Nx=4 table gives fT of 56 GHz and VBE of 0.770 V at 27 C.
 xq1       C    base E    GND  npn13G2 Nx=4
 
 * Base bias and RF ground

@@ -36,11 +36,41 @@ The detector runs at 0.2 mA (PTAT), where re is 130 Ohm and the rectified curren
 
 ## 2. Results
 
-RESULTS_TEXT
+The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the schematic, in the last whole sign-off run of .ci/run on a clean clone (`signoff run signoff/brim.toml`, 22 minutes on 8 cores, 172 CPU-minutes); none comes from an extracted layout or the model, which do not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift row the worst of its 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml`.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | From |
+|---|---|---|---|---|---|
+| function_tt | >= 15 mV | 93.53 | not run | not run | schematic |
+| function | >= 15 mV | 93.53 | 80.97 | 94 | schematic |
+| transfer_monotonic | >= 1 | 1 | 1 | 1 | schematic |
+| transfer_slope | >= 0.7 mV/dB | 0.8131 | 0.8043 | 0.729 | schematic |
+| transfer_unsaturated | >= 1.3 | 1.288 | 1.326 | 1.378 | schematic |
+| rise | <= 2 ns | 1.508 | 1.815 | 1.429 | schematic |
+| rise_stretch (stretch) | <= 1 ns | 1.508 | 1.815 | 1.429 | schematic |
+| drift | <= 1.5 dB | 5.007 | 6.49 | 4.561 | schematic |
+| test_ratio_low | >= -40 dB | -26.09 | -26.51 | -25.22 | schematic |
+| test_ratio_high | <= 40 dB | -23.81 | -24.35 | -23.04 | schematic |
+| s11 | <= -8 dB | -18.8 | -17.48 | -18.19 | schematic |
+| mds | <= -32 dBm | -31.03 | -32.38 | -29.5 | schematic |
+| mds_stretch (stretch) | <= -37 dBm | -31.03 | -32.38 | -29.5 | schematic |
+| power | <= 5.5 mW | 3.87 | not run | not run | schematic |
+| startup | >= 1 uA | 19.95 | 14.06 | 29.34 | schematic |
+| stability | >= 45 deg | 63.98 | 59.14 | 49.39 | schematic |
+| model | <= 0.5 dB | not run | not run | not run | none |
+| vbc_forward | <= 300 mV | 129.6 | 17.66 | 286.2 | schematic |
+| zero_level | 0.14 to 0.16 V | 0.1472 | 0.1447 | 0.1493 | schematic |
 
-STATUS_TEXT
+The run ended in SIGNOFF OPEN. Four rows and one goal are missed, and each stands in signoff/pending with its figure and reason. The parts not built yet stand there too.
+
+| Open item | Figure | What it needs |
+|---|---|---|
+| transfer_unsaturated | 1.288 at tt | more linear range in the pair at the same gain, without losing the bleed's headroom at fast_hot |
+| drift | 6.5 dB worst sample | a pair input near -15 dBm much larger than the pair's and replica's VBE offsets (1.8 and 2.6 mV sigma against about 9 mV now), or an offset that the servo sees |
+| mds | -29.5 dBm at fast_hot | less white noise from the pair, bleed and divider at the output, or more signal at the detector collector |
+| test_ratio_spread_db | 3.5 dB | a 1 GHz junction swing closer to the carrier's, so both sit on the same part of the detection law |
+| model, layout, faults | not built | the Verilog-A model, the drawn brim_core and the planted faults |
+
+At slow_cold the output reaches 0.50 V at -5 dBm, 0.35 V above its zero level, with a top slope ratio of 1.33. The noise is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
 ## 3. Running it
 

@@ -9,7 +9,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification, the plan and the locked limits. Each finding below
 was shown with a failing case, and the plan was fixed before design began.
 The table gives each finding, its severity, the fix carried by the first
-circuit, and the bench, row or run that covers it.
+circuit, and the bench, row or run that covers it. Its figures are hand
+calculations from the plan and the schematic values, and the measured
+figures stand in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,9 @@ circuit, and the bench, row or run that covers it.
 ============================
 
 A second reading of the plan against the specification raised four more
-cases, each checked here by the shortest simulation that shows it.
+cases, each checked here by the shortest simulation that shows it. The
+figures of the last column come from the whole sign-off run that the README
+reports.
 
 .. list-table::
    :header-rows: 1

@@ -3,9 +3,12 @@ Brim design failures and fixes
 ==============================
 
 Each entry below is a failure met while the first circuit was designed, with
-its cause and the fix that was made. The figures come from schematic runs of
-the project's benches, or of block decks run outside the sign-off command
-where an entry says so.
+its cause and the fix that was made. Every figure is from a schematic
+simulation at typical unless a corner is named. Entries 1 to 4 and 7 come
+from the project's benches on the whole circuit, run by the sign-off command
+or by hand with the same decks, and entries 5 and 6 from the block decks
+under benches/blocks/. Entries 2.8, 2.10, 2.11, 6.3 and 7.3 come from whole
+sign-off runs.
 
 1. Detector and pair
 ====================

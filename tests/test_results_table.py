@@ -71,6 +71,20 @@ def test_window_row_takes_the_further_side(tmp_path, order):
     assert "| zero | 0.14 to 0.16 | not run | 0.175 |" in build(tmp_path, values)
 
 
+@pytest.mark.parametrize("order", [("0.147", "0.156"), ("0.156", "0.147")])
+def test_window_row_inside_takes_the_smaller_margin(tmp_path, order):
+    values = "".join(f"zero,tt temp={t},{v},V,schematic\n"
+                     for t, v in zip((-40, 125), order))
+    assert "| zero | 0.14 to 0.16 | 0.156 |" in build(tmp_path, values)
+
+
+@pytest.mark.parametrize("order", [("0.141", "0.152"), ("0.152", "0.141")])
+def test_window_row_inside_near_the_low_bound(tmp_path, order):
+    values = "".join(f"zero,fast_hot temp={t},{v},V,schematic\n"
+                     for t, v in zip((-40, 125), order))
+    assert "| zero | 0.14 to 0.16 | not run | not run | 0.141 |" in build(tmp_path, values)
+
+
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(rt.TableError):
         build(tmp_path, "rise,tt,fast,ns,schematic\n")

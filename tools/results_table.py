@@ -62,15 +62,15 @@ def read_values(path):
 # ----------------------------------------------------------------------------
 
 def worst(row, entries):
-    """The entry furthest on the failing side of the row's bound."""
+    """The entry with the least margin to the row's bound, negative outside."""
     if "max" in row and "min" not in row:
         return max(entries)
     if "min" in row and "max" not in row:
         return min(entries)
     low, high = min(entries), max(entries)
-    if abs(high[0] - row["max"]) < abs(low[0] - row["min"]):
-        return low
-    return high
+    if row["max"] - high[0] < low[0] - row["min"]:
+        return high
+    return low
 
 
 def limit_text(row):

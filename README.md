@@ -58,7 +58,7 @@ The table below gives every row of the specification and the project's own rows,
 | stability | >= 45 deg | 63.98 | 59.14 | 49.39 | schematic |
 | model | <= 0.5 dB | not run | not run | not run | none |
 | vbc_forward | <= 300 mV | 129.6 | 17.66 | 286.2 | schematic |
-| zero_level | 0.14 to 0.16 V | 0.1472 | 0.1447 | 0.1493 | schematic |
+| zero_level | 0.14 to 0.16 V | 0.1563 | 0.1565 | 0.1564 | schematic |
 
 The run ended in SIGNOFF OPEN. Four rows and one goal are missed, and each stands in signoff/pending with its figure and reason. The parts not built yet stand there too.
 

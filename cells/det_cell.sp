@@ -5,9 +5,14 @@
 .subckt det_cell C E B VCC GND
 
 * Common-base transistor
-* Nx=4 keeps the self-heating tail of a power step below 3 %. At 0.2 mA the
-* npn13G2 Nx=4 table gives fT of 56 GHz and VBE of 0.770 V at 27 C.
-xq1       C    base E    GND  npn13G2 Nx=4
+* Four Nx=1 instances in parallel draw four independent areas, which halves
+* the VBE spread between the detector and the reference cell. Each carries
+* 50 uA, the current density of an Nx=4 device at 0.2 mA, so the self-heating
+* tail and fT (56 GHz at 27 C) stay those of the Nx=4 table.
+xq1       C    base E    GND  npn13G2 Nx=1
+xq2       C    base E    GND  npn13G2 Nx=1
+xq3       C    base E    GND  npn13G2 Nx=1
+xq4       C    base E    GND  npn13G2 Nx=1
 
 * Base bias and RF ground
 * 1 kOhm isolates each cell's base from the shared VB line
@@ -16,16 +21,17 @@ xr_base   B    base GND       rppd    w=1u    l=3.58u
 xc_base   base GND            cap_cmim w=25.4u l=25.4u
 
 * Collector load
-* 100 Ohm puts the -5 dBm rectified step near 70 mV at C. The silicided
-* 80 % (+3100 ppm/K) raises the gain by half from -40 to 125 C, against the
-* detector's square-law responsivity, which falls as 1/T.
-xr_load_s VCC  C_MID GND      rsil    w=2u    l=21.6u
-xr_load_p C_MID C   GND       rppd    w=8u    l=0.35u
+* 360 Ohm puts 24 mV between the pair's bases at -15 dBm after the 0.70
+* divider. The silicided 80 % (+3100 ppm/K) raises the gain by half from
+* -40 to 125 C, against the detector's square-law responsivity, which falls
+* as 1/T.
+xr_load_s VCC  C_MID GND      rsil    w=1u    l=40.5u
+xr_load_p C_MID C   GND       rppd    w=4u    l=0.84u
 
 * Envelope filter
-* 0.3 pF with the load is a 5 GHz pole, which strips the carrier
-* and keeps the envelope rise below 0.1 ns
-xc_filter C    GND            cap_cmim w=14u  l=14u
+* 0.2 pF with the load is a 2.2 GHz pole, which strips the carrier ahead of
+* the pair's dividers and adds about 0.15 ns to the envelope rise
+xc_filter C    GND            cap_cmim w=11.4u l=11.4u
 
 * Estimated wire loads
 c_wire_c  C    GND  8f

@@ -19,20 +19,19 @@ v_tone     TONE    0       0
 *
 *   level      start    end      read from   amplitude
 *   zero       0        1 ns     0.2 ns      0
-*   -15 dBm    1 ns     8 ns     6 ns        0.112468 V
-*   -16 dBm    8 ns     11 ns    9.5 ns      0.100237 V
-*   -14 dBm    11 ns    14 ns    12.5 ns     0.126191 V
+*   -15 dBm    1 ns     6 ns     4.5 ns      0.112468 V
+*   -16 dBm    6 ns     8.5 ns   7.5 ns      0.100237 V
+*   -14 dBm    8.5 ns   11 ns    10 ns       0.126191 V
 *
-* The self-heating tail of the first step still adds about 0.14 mV from 6 ns
-* to 14 ns after it at typical, below 0.01 dB of input. Every temperature
-* reads -15 dBm at the same time after the same edge, so that remainder is
-* common, and the short levels keep 12 samples affordable.
+* Every temperature reads -15 dBm at the same time after the same edge, so
+* the self-heating tail and the divider's settling at that time are common
+* to the calibration and the drift readings.
 
 v_env      ENV     0       pwl(
 + 0         0
-+ 1.000n    0         1.050n    0.112468  8.000n    0.112468
-+ 8.050n    0.100237  11.000n   0.100237
-+ 11.050n   0.126191  14.000n   0.126191
++ 1.000n    0         1.050n    0.112468  6.000n    0.112468
++ 6.050n    0.100237  8.500n    0.100237
++ 8.550n    0.126191  11.000n   0.126191
 + )
 
 .control
@@ -47,11 +46,11 @@ save v(OUT) i(v.x_dut.xcore.xbias.vcore_probe)
 * run throughout, because the carrier is on for all but the first
 * nanosecond.
 option temp=27
-tran 1p 14n 0 1p
+tran 1p 11n 0 1p
 meas tran zero_27   avg v(OUT) from=0.2n  to=1n
-meas tran m15_27    avg v(OUT) from=6n    to=8n
-meas tran m16_27    avg v(OUT) from=9.5n  to=11n
-meas tran m14_27    avg v(OUT) from=12.5n to=14n
+meas tran m15_27    avg v(OUT) from=4.5n  to=6n
+meas tran m16_27    avg v(OUT) from=7.5n  to=8.5n
+meas tran m14_27    avg v(OUT) from=10n   to=11n
 meas tran core_27   avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
 let core_27_ua = core_27*1e6
 echo "cal_zero_v = $&zero_27"
@@ -61,45 +60,26 @@ echo "cal_m14_v = $&m14_27"
 echo "core_t_27_ua = $&core_27_ua"
 
 * ----------------------------------------------------------------------------
-* -15 dBm at the other temperatures
+* -15 dBm at both temperature ends
 * ----------------------------------------------------------------------------
 * Each run covers the zero and -15 dBm part of the same envelope. The zero
 * level is printed for the record only and is never subtracted, because
-* the calibration stays the 27 C one.
+* the calibration stays the 27 C one. The sweep through 0 and 85 C is the
+* drift_sweep bench, run by make outside sign-off.
 option temp=-40
-tran 1p 8n 0 1p
+tran 1p 6n 0 1p
 meas tran zero_m40  avg v(OUT) from=0.2n  to=1n
-meas tran m15_m40   avg v(OUT) from=6n    to=8n
+meas tran m15_m40   avg v(OUT) from=4.5n  to=6n
 meas tran core_m40  avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
 let core_m40_ua = core_m40*1e6
 echo "zero_t_m40_v = $&zero_m40"
 echo "drift_t_m40_v = $&m15_m40"
 echo "core_t_m40_ua = $&core_m40_ua"
 
-option temp=0
-tran 1p 8n 0 1p
-meas tran zero_0    avg v(OUT) from=0.2n  to=1n
-meas tran m15_0     avg v(OUT) from=6n    to=8n
-meas tran core_0    avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_0_ua = core_0*1e6
-echo "zero_t_0_v = $&zero_0"
-echo "drift_t_0_v = $&m15_0"
-echo "core_t_0_ua = $&core_0_ua"
-
-option temp=85
-tran 1p 8n 0 1p
-meas tran zero_85   avg v(OUT) from=0.2n  to=1n
-meas tran m15_85    avg v(OUT) from=6n    to=8n
-meas tran core_85   avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_85_ua = core_85*1e6
-echo "zero_t_85_v = $&zero_85"
-echo "drift_t_85_v = $&m15_85"
-echo "core_t_85_ua = $&core_85_ua"
-
 option temp=125
-tran 1p 8n 0 1p
+tran 1p 6n 0 1p
 meas tran zero_125  avg v(OUT) from=0.2n  to=1n
-meas tran m15_125   avg v(OUT) from=6n    to=8n
+meas tran m15_125   avg v(OUT) from=4.5n  to=6n
 meas tran core_125  avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
 let core_125_ua = core_125*1e6
 echo "zero_t_125_v = $&zero_125"

@@ -110,3 +110,22 @@ def test_no_rows_fails(tmp_path):
     path = write(tmp_path, "empty.toml", "kind = 'models'\n")
     with pytest.raises(rt.TableError):
         rt.read_rows([path])
+
+
+def test_named_corners_keep_only_rows_run_there(tmp_path):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    corners = ("fast_hot_low", "slow_cold_high")
+    table = write(tmp_path, "values.csv", HEADER
+                  + "rise,fast_hot_low,1.4,ns,schematic\n"
+                  + "rise,slow_cold_high,1.9,ns,schematic\n")
+    text = rt.table(rt.read_rows([limits]), rt.read_values(table, corners),
+                    corners)
+    assert "| Row | Limit | fast_hot_low | slow_cold_high | From |" in text
+    assert "| rise | <= 2 ns | 1.4 | 1.9 | schematic |" in text
+    assert "slope" not in text
+
+
+def test_corner_outside_the_named_ones_fails(tmp_path):
+    table = write(tmp_path, "values.csv", HEADER + "rise,tt,1.2,ns,schematic\n")
+    with pytest.raises(rt.TableError):
+        rt.read_values(table, ("fast_hot_low",))

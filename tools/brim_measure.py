@@ -264,11 +264,23 @@ def step_figures(time, value, edge, final_delay):
 # Drift against the 27 C calibration
 # ----------------------------------------------------------------------------
 
-DRIFT_TEMPS = (("m40", "drift_t_m40_v"), ("0", "drift_t_0_v"),
-               ("85", "drift_t_85_v"), ("125", "drift_t_125_v"))
+DRIFT_TEMPS = ("m40", "0", "85", "125")
 
 
-def drift_figures(zero, m16, m15, m14, outputs):
+def drift_names(labels):
+    """Log names of the temperature outputs that labels name."""
+    if not labels:
+        fail("no drift temperature named")
+    for label in labels:
+        if label not in DRIFT_TEMPS:
+            fail(f"drift temperature '{label}' is not one of "
+                 f"{', '.join(DRIFT_TEMPS)}")
+    if len(set(labels)) != len(labels):
+        fail("a drift temperature is named twice")
+    return [f"drift_t_{label}_v" for label in labels]
+
+
+def drift_figures(zero, m16, m15, m14, outputs, labels=DRIFT_TEMPS):
     """Equivalent-input error at -15 dBm for each temperature output.
 
     The response R = V - zero follows R = G P^n near -15 dBm, with n from
@@ -277,8 +289,10 @@ def drift_figures(zero, m16, m15, m14, outputs):
     """
     responses = {"-16 dBm": m16 - zero, "-15 dBm": m15 - zero,
                  "-14 dBm": m14 - zero}
+    if len(outputs) != len(labels):
+        fail(f"{len(outputs)} temperature outputs for {len(labels)} labels")
     responses.update({f"{label} C": output - zero
-                      for (label, _), output in zip(DRIFT_TEMPS, outputs)})
+                      for label, output in zip(labels, outputs)})
     for label, response in responses.items():
         if response <= 0:
             fail(f"response at {label} is {response * 1e3:.4g} mV, "
@@ -289,11 +303,11 @@ def drift_figures(zero, m16, m15, m14, outputs):
         fail(f"power law exponent {law:.4g} is not positive")
 
     errors = [10 * math.log10(responses[f"{label} C"] / responses["-15 dBm"])
-              / law for label, _ in DRIFT_TEMPS]
+              / law for label in labels]
     worst = max([0.0] + [abs(error) for error in errors])
     figures = [("err_db", worst)]
     figures += [(f"err_{label}_db", error)
-                for (label, _), error in zip(DRIFT_TEMPS, errors)]
+                for label, error in zip(labels, errors)]
     figures.append(("law_n", law))
     return figures
 

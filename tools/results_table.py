@@ -33,8 +33,8 @@ def read_rows(paths):
     return rows
 
 
-def read_values(path):
-    """Worst value of each row at each corner, from the run's values.csv."""
+def read_values(path, corners=CORNERS):
+    """Every value of each row at each corner, from the run's values.csv."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -46,7 +46,7 @@ def read_values(path):
     values = {}
     for line in reader:
         corner = line["where"].split()[0]
-        if corner not in CORNERS:
+        if corner not in corners:
             raise TableError(f"{path}: unknown corner in '{line['where']}'")
         try:
             value = float(line["value"])
@@ -82,13 +82,16 @@ def limit_text(row):
     return f"<= {row['max']:g}{unit}"
 
 
-def table(rows, values):
-    lines = ["| Row | Limit | tt | slow_cold | fast_hot | From |",
-             "|---|---|---|---|---|---|"]
+def table(rows, values, corners=CORNERS):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | From |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
+        if not any((row["name"], corner) in values for corner in corners):
+            if corners != CORNERS:
+                continue
         cells = []
         sources = set()
-        for corner in CORNERS:
+        for corner in corners:
             entries = values.get((row["name"], corner))
             if not entries:
                 cells.append("not run")
@@ -106,9 +109,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="values.csv of a sign-off run")
     parser.add_argument("configs", nargs="+", help="limits and configuration files")
+    parser.add_argument("--corners", help="comma-separated corners, in table order")
     arguments = parser.parse_args(argv)
+    corners = tuple(arguments.corners.split(",")) if arguments.corners else CORNERS
     try:
-        print(table(read_rows(arguments.configs), read_values(arguments.values)))
+        values = read_values(arguments.values, corners)
+        print(table(read_rows(arguments.configs), values, corners))
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

@@ -41,9 +41,10 @@ xq_d6      PC    PB_D  ED    GND  npn13G2 Nx=1
 xq_d7      PC    PB_D  ED    GND  npn13G2 Nx=1
 xq_d8      PC    PB_D  ED    GND  npn13G2 Nx=1
 
-* Degeneration of 300 Ohm a side, 75 % rhigh. rhigh's process spread raises
+* Degeneration of 336 Ohm a side, 88 % rhigh. rhigh's process spread raises
 * the gain at fast_hot and lowers it at slow_cold, where the -30 dBm slope
-* and the -5 dBm swing bind.
+* and the -5 dBm swing bind. Its negative TC costs +0.5 dB of equivalent
+* input at 125 C in the drift row, which the tail's law keeps that small.
 xr_ep_d    ED    EM_D  GND   rppd     w=8u    l=1u
 xr_eh_d    EM_D  TAIL  GND   rhigh    w=16u   l=3u
 
@@ -59,51 +60,53 @@ xr_ep_r    ER    EM_R  GND   rppd     w=8u    l=1u
 xr_eh_r    EM_R  TAIL  GND   rhigh    w=16u   l=3u
 
 * Pair loads
-* 2.0 kOhm gives a pair gain of 2.7 and 0.8 V of standing drop from the
-* 27 C tail before any bleed. The reference side's 0.93 kOhm keeps its forward VBC
-* below 0.2 V at -5 dBm.
+* 2.15 kOhm gives a pair gain of 2.7 and 0.86 V of standing drop from the
+* 27 C tail before any bleed. The reference side's 0.93 kOhm brings its VCE
+* toward the detector side's and keeps its forward VBC below 0.3 V at
+* -5 dBm.
 xr_load    VCC   PC    GND   rppd     w=4u    l=32.8u
 xr_load_r  VCC   PC_R  GND   rppd     w=4u    l=14u
 
 * ----------------------------------------------------------------------------
 * Tail and follower sinks
 * ----------------------------------------------------------------------------
-* IEF arrives as 40 uA of IPTAT, and every mirror here is built of
-* 10 um by 2 um fingers at 20 uA, so the ratios are finger counts.
+* IEF arrives as 40 uA of IPTAT and ITAIL as 40 uA of IPTAT2. One sixth of
+* the IPTAT2 is taken out of the IEF diode, which then carries 33 uA that
+* moves as 0.81 at -40 C and 1.24 at 125 C of its 27 C value. Every mirror
+* here is built of 10 um by 2 um fingers, so the ratios are finger counts.
 xm_ef_in   IEF   IEF   GND GND sg13_lv_nmos w=20u  l=2u ng=2
 + as=3.4p  ad=3.4p  ps=24u  pd=24u
+xm_sq_in   ITAIL ITAIL GND GND sg13_lv_nmos w=60u  l=2u ng=6
++ as=10.2p ad=10.2p ps=72u  pd=72u
+xm_sq_sub  IEF   ITAIL GND GND sg13_lv_nmos w=10u  l=2u ng=1
++ as=1.7p  ad=1.7p  ps=12u  pd=12u
 
 * The single-ended output takes half of any tail noise, so the tail gates
 * sit behind a 330 kHz low-pass.
 xr_tail_f  IEF   TAIL_G GND  rhigh    w=0.5u  l=40u
 xc_tail_f  TAIL_G GND        cap_cmim w=50u   l=50u
 
-* 0.8 mA PTAT tail, and a 0.4 mA replica tail of half its 800 um2
+* 0.8 mA tail, and a 0.4 mA replica tail of half its 960 um2. The tail's
+* law keeps the standing drop at -40 C and 1.58 V near the zero level's need
+* without a large bleed at 125 C.
 xm_tail    TAIL  TAIL_G GND GND sg13_lv_nmos w=480u l=2u ng=48
-+ as=68p   ad=68p   ps=480u pd=480u
++ as=81.6p ad=81.6p ps=576u pd=576u
 xm_tail_x  TAIL_X TAIL_G GND GND sg13_lv_nmos w=240u l=2u ng=24
-+ as=34p   ad=34p   ps=240u pd=240u
++ as=40.8p ad=40.8p ps=288u pd=288u
 
 * 0.2 mA sinks for the output follower and its replica
 xm_ef      OUT   IEF   GND GND sg13_lv_nmos w=120u l=2u ng=12
-+ as=17p   ad=17p   ps=120u pd=120u
++ as=20.4p ad=20.4p ps=144u pd=144u
 xm_ef_x    OUT_X IEF   GND GND sg13_lv_nmos w=120u l=2u ng=12
-+ as=17p   ad=17p   ps=120u pd=120u
++ as=20.4p ad=20.4p ps=144u pd=144u
 xm_amp_in  AMP_B IEF   GND GND sg13_lv_nmos w=10u  l=2u ng=1
-+ as=1.7p  ad=1.7p  ps=12u  pd=12u
-
-* ITAIL arrives as 40 uA of IPTAT2 and is not used by the subtractor. Its
-* diode keeps the bias block's mirror in saturation.
-xm_sq_in   ITAIL ITAIL GND GND sg13_lv_nmos w=60u  l=2u ng=6
-+ as=10p  ad=10p  ps=72u  pd=72u
-xm_sq_sub  IEF   ITAIL GND GND sg13_lv_nmos w=10u  l=2u ng=1
 + as=1.7p  ad=1.7p  ps=12u  pd=12u
 
 * ----------------------------------------------------------------------------
 * Output follower
 * ----------------------------------------------------------------------------
-* Four Nx=2 instances at 0.2 mA run at the Nx=4 table's 0.1 mA density,
-* whose low VBE at -40 C leaves the most swing at slow_cold
+* Four Nx=1 instances at 0.2 mA. A larger follower would give more swing
+* at slow_cold but less VBC margin to the pair at 125 C and 1.58 V.
 xq_ef1     VCC   PC    OUT   GND  npn13G2 Nx=1
 xq_ef2     VCC   PC    OUT   GND  npn13G2 Nx=1
 xq_ef3     VCC   PC    OUT   GND  npn13G2 Nx=1
@@ -148,7 +151,8 @@ xr_out_x   OUT_X GND   GND   rppd     w=1u    l=76.8u
 * ----------------------------------------------------------------------------
 * Zero-level servo
 * ----------------------------------------------------------------------------
-* ISERVO is 10 uA with no temperature drift, into 15 kOhm for the 0.15 V level
+* ISERVO is 10 uA with no temperature drift, into 10 kOhm for the 0.10 V
+* level, which leaves 50 mV more swing than 0.15 V did
 xr_zero    ISERVO GND  GND   rppd     w=1u    l=38.2u
 xc_zero    ISERVO GND        cap_cmim w=10u   l=10u
 
@@ -158,7 +162,7 @@ xm_amp_b   AMP_B AMP_B VCC VCC sg13_hv_pmos w=4u l=1u ng=1
 xm_amp_t   AMP_S AMP_B VCC VCC sg13_hv_pmos w=4u l=1u ng=1
 + as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
 
-* PMOS input pair, since both inputs sit at 0.15 V. 128 um2 a side holds
+* PMOS input pair, since both inputs sit at 0.10 V. 128 um2 a side holds
 * its offset near 0.5 mV. Thin oxide holds here because the common source
 * never rises more than one VSG above the higher input.
 xm_amp_z   AMP_D ISERVO AMP_S AMP_S sg13_lv_pmos w=32u l=4u ng=4
@@ -166,9 +170,9 @@ xm_amp_z   AMP_D ISERVO AMP_S AMP_S sg13_lv_pmos w=32u l=4u ng=4
 xm_amp_x   AMP_O OUT_X AMP_S AMP_S sg13_lv_pmos w=32u l=4u ng=4
 + as=5.6p  ad=5.6p  ps=44u  pd=44u
 xm_amp_md  AMP_D AMP_D GND GND sg13_lv_nmos w=32u l=4u ng=4
-+ as=2.8p  ad=2.8p  ps=22u  pd=22u
++ as=5.6p  ad=5.6p  ps=44u  pd=44u
 xm_amp_mo  AMP_O AMP_D GND GND sg13_lv_nmos w=32u l=4u ng=4
-+ as=2.8p  ad=2.8p  ps=22u  pd=22u
++ as=5.6p  ad=5.6p  ps=44u  pd=44u
 * Dominant pole of the servo loop
 xc_amp     AMP_O GND         cap_cmim w=81.6u l=81.6u
 
@@ -178,11 +182,13 @@ i_servo_inject GND   AMP_O 0
 
 * Bleed control
 * The control device is a copy of the amplifier's mirror diode and carries
-* about the same 10 uA at the typical bleed current, so the amplifier's
-* output sits at its diode's level and the systematic offset stays below
-* 1 mV. A thick-oxide cascode with its gate on VCC keeps its drain below 1 V.
+* about the same 8 uA at the typical bleed current, so the amplifier's
+* output sits near its diode's level. Both are 32 um by 4 um, which keeps the
+* amplifier's PMOS inputs saturated at 0.10 V and its systematic offset
+* within 3 mV. A thick-oxide cascode with its gate on VCC keeps its drain
+* below 1 V.
 xm_ctl     CTL   CTL_G GND GND sg13_lv_nmos w=32u l=4u ng=4
-+ as=2.8p  ad=2.8p  ps=22u  pd=22u
++ as=5.6p  ad=5.6p  ps=44u  pd=44u
 xm_ctl_c   BLEED VCC   CTL GND sg13_hv_nmos w=16u l=0.5u ng=4
 + as=2.8p  ad=2.8p  ps=22u  pd=22u
 xm_ctl_d   BLEED BLEED VCC VCC sg13_lv_pmos w=22.5u l=0.5u ng=3

@@ -7,7 +7,9 @@ partition, base shift, tail law and zero-level sensing. It was written
 before the change was built into the whole circuit, from the block benches
 named below (schematic, typical models unless a corner is named), and was
 reviewed against the specification before the build. The review's findings
-are in the design review table.
+and the changes they caused (the blended tail, the 0.10 V zero level, the
+smaller follower and the servo's wider mirror) are in the design review
+table, and the sections below describe the design as built.
 
 1. Why the partition moves
 ==========================
@@ -73,13 +75,17 @@ mismatch reaches OUT at the pair's gain, so the shaped divider was chosen.
 
 Each side has eight Nx=1 instances on one emitter node and one emitter
 resistor, so the side's VBE offset is that of eight averaged areas. The
-tail is 0.8 mA, PTAT, from the IEF line through a 40-finger mirror of
-800 um2. With the PTAT-squared tail of the plan, the standing drop grows as
-T squared, which either leaves too little drop at -40 C and 1.58 V or makes
-the bleed carry half the tail at fast_hot, and the bleed's white noise then
-dominates the output. A PTAT tail keeps the drop within 0.78 to 1.33 of
-its 27 C value. The PTAT-squared output of the bias stays available at the
-ITAIL pin and is mirrored in brim_sub, but no longer carries the tail.
+tail is 0.8 mA at 27 C through a 48-finger mirror of 960 um2. Its
+reference is the IEF line's 40 uA of IPTAT less one sixth of the 40 uA of
+IPTAT2 on the ITAIL line, so the tail moves as 0.81 at -40 C and 1.24 at
+125 C of its 27 C value, between PTAT and zero TC. With the plan's pure
+PTAT-squared tail the standing drop grows as T squared, which either leaves
+too little drop at -40 C and 1.58 V or makes the bleed carry half the tail
+at fast_hot, where the bleed's white noise then dominates the output. A
+pure PTAT tail left the servo out of range at -40 C and 1.58 V and tilted
+the gain by +0.8 dB of equivalent input at 125 C. The subtraction happens
+ahead of the tail's 330 kHz low-pass, so the PTAT-squared mirror's noise
+does not reach the tail.
 
 The reference side's collectors now carry a 0.93 kOhm load, which lowers
 their VCE toward the detector side's and keeps their forward VBC below
@@ -88,8 +94,8 @@ their VCE toward the detector side's and keeps their forward VBC below
 5. Gain law
 ===========
 
-The emitter resistor is part rppd and part rhigh (about 200 Ohm at 27 C),
-against a 2 kOhm rppd load. rhigh's process spread (about 0.75 at bcs and
+The emitter resistor is about 12 % rppd and 88 % rhigh (336 Ohm at 27 C),
+against a 2.15 kOhm rppd load. rhigh's process spread (about 0.75 at bcs and
 1.25 at wcs) raises the gain at fast_hot and lowers it at slow_cold, which
 gives the ratio that section 2 asks for. Its temperature coefficient tilts
 the gain upward with temperature, which the drift row pays for.
@@ -103,13 +109,14 @@ times the subtractor's incremental gain ratio.
 =============  ======  ============  =============  ==========
 Condition      Gain    -30 dBm out   top ratio      zero level
 =============  ======  ============  =============  ==========
-tt, 27 C       2.09    3.51 mV       1.40           0.151 V
-slow_cold      1.84    3.45 mV       1.36           0.150 V
-fast_hot       2.46    3.52 mV       1.34           0.152 V
+tt, 27 C       2.10    3.51 mV       1.49           0.101 V
+slow_cold      1.87    3.49 mV       1.49           0.100 V
+fast_hot       2.37    3.39 mV       1.41           0.103 V
 =============  ======  ============  =============  ==========
 
-The -15 dBm output at typical moves by -0.4 dB at -40 C and +0.8 dB at
-125 C of equivalent input from the gain law alone.
+The -15 dBm output at typical moves by -0.3 dB at -40 C and +0.5 dB at
+125 C of equivalent input from the gain law alone. The divider's detuned
+compensation adds about -0.1 and +0.2 dB at the drift bench's reading time.
 
 6. Zero-level path
 ==================
@@ -123,17 +130,29 @@ servo on the pair's collector common mode was considered and dropped,
 because the reference side's collector falls by the output swing (0.4 to
 0.5 V at -5 dBm) and the pair would saturate at fast_hot.
 
-The servo's control device now runs at the density of the amplifier's
-mirror at the typical bleed current, which took the systematic offset from
-17 mV to under 1 mV at fast_hot. The output follower and its replica are
-four Nx=2 instances each.
+The servo's control device is a copy of the amplifier's mirror diode, and
+both are wide enough (32 um by 4 um) to keep the amplifier's PMOS inputs in
+saturation at the lower input level. This took the systematic offset from
+17 mV at fast_hot to within 3 mV everywhere except -40 C at 1.58 V, where
+the bleed is nearly off and the zero level sits 4 to 5 mV high. The output
+follower and its replica are four Nx=1 instances each.
 
-At typical the zero level of 12 mismatch samples spreads by 6.3 mV sigma
-at 27 C (first circuit 35 mV), from sub_dc with the kit's mismatch models.
+At typical, with the earlier PTAT tail and the 0.15 V zero level, the zero
+level of 12 mismatch samples spread by 6.3 mV sigma at 27 C (first circuit
+35 mV), and its change to 125 C by 3.4 mV sigma, from sub_dc with the
+kit's mismatch models.
 
-7. What is not changed
+7. Zero level
+=============
+
+The zero level moves from 0.15 to 0.10 V, which gives the output 50 mV
+more swing under the follower's ceiling at slow_cold and at 125 C with
+1.43 V. The follower's sink keeps its headroom there, and the pair's
+forward VBC rises by the same 50 mV (0.25 V at fast_hot). The project's
+zero-level row moves with it, at the same width.
+
+8. What is not changed
 ======================
 
 The bias generator, the detector's DC return, CRET, the input network and
-the test path's interface are unchanged by this step. The output still
-rests at 0.15 V.
+the test path's interface are unchanged by this step.

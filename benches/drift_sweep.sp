@@ -24,8 +24,9 @@ v_tone     TONE    0       0
 *   -14 dBm    8.5 ns   11 ns    10 ns       0.126191 V
 *
 * Every temperature reads -15 dBm at the same time after the same edge, so
-* the self-heating tail and the divider's settling at that time are common
-* to the calibration and the drift readings.
+* the self-heating tail at that time is common to the calibration and the
+* drift readings. The pair divider's compensation is exact only at 27 C, and
+* its remainder at the reading time is part of the drift that is judged.
 
 v_env      ENV     0       pwl(
 + 0         0

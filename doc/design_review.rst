@@ -145,3 +145,161 @@ reports.
      - Not built yet. The model will take every parameter from block benches
        and use the whole-circuit curve only for the comparison.
      - model row, listed as pending.
+
+3. Review of the first circuit and the revised plan
+===================================================
+
+The first circuit's whole sign-off was read, and the plan's budgets were
+revised from it. The findings below keep the plan review's numbering. The
+table gives what the second step changed and the row or run that covers
+each. Figures marked as schematic come from the block benches and sign-off
+runs named in doc/failures.rst and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - DR12
+     - The zero level spreads by 35 mV sigma, because the pair sees 6.6 mV
+       at -15 dBm and amplifies its own and a half-size replica's VBE
+       offsets by 14.
+     - Blocks drift
+     - A 360 Ohm detector load puts 34 mV at the pair's input at -15 dBm,
+       and the pair's gain to OUT is 2.7. Eight instances a side, and a
+       single-sided replica whose current is set by its tail. 6.3 mV sigma
+       at 27 C on the schematic at typical (sub_dc, 12 samples).
+     - drift row with 12 samples at each corner; project row zero_spread.
+   * - DR13
+     - The 1 GHz tone reaches the junction at about 20 mV while the carrier
+       sits near the knee.
+     - Blocks the spread goal
+     - Test drive at the carrier's swing, from a source near re.
+     - testmode bench at three corners and three temperatures.
+   * - DR14
+     - With the gain at most 5 and the degeneration near 2VT/ITAIL, the
+       no-bleed drop is too small at -40 C and 1.58 V.
+     - Blocks drift
+     - 336 Ohm of degeneration a side (ITAIL times RE of 0.27 V) and a
+       2.15 kOhm load give 0.86 V of no-bleed drop at 27 C. The tail's law
+       (section 4 of the change note) keeps 0.70 V at -40 C.
+     - project row zero_level at both supply ends and both temperature ends.
+   * - DR15
+     - The first circuit's CI took 194 CPU-minutes.
+     - Blocks landing
+     - The drift bench reads -40 and 125 C only, with shorter levels; the
+       four-temperature sweep is the make target drift-sweep.
+     - CPU time of each bench in the README from the last CI run.
+   * - DR16
+     - The pair's, bleed's and divider's noise reach OUT at a gain of 14.
+     - Blocks mds
+     - The gain partition of DR12; the bleed and the divider now enter at a
+       gain of 2.7.
+     - noise bench at every corner.
+   * - DR17
+     - The -30 dBm slope binds at fast_hot and the -5 dBm swing at
+       slow_cold, and a flat gain cannot meet both.
+     - Blocks transfer at one corner or the other
+     - rhigh degeneration gives the gain a process term (up at bcs, down at
+       wcs), the tail's law holds the temperature term small, and the zero
+       level moves to 0.10 V for 50 mV more swing.
+     - transfer bench at every corner.
+   * - DR18
+     - Cutting the noise to 0.6 of the first circuit's gains only 2.2 dB.
+     - Blocks mds
+     - As DR16; the noise is set from the MDS at each corner.
+     - noise bench at every corner.
+   * - DR19
+     - Current ratios between the pair and its replica reach OUT through
+       standing drops that grow as T squared.
+     - Blocks drift
+     - Replica tail of 480 um2 beside the pair's 960 um2, replica bleed
+       equal to the real one, and a tail law between PTAT and zero TC, so
+       the drops grow much less than T squared.
+     - drift row with 12 samples at each corner.
+   * - DR20
+     - A small RT makes a voltage drive whose response follows the cell
+       current.
+     - Blocks the spread goal
+     - RT in parallel with RDC near re, with a resistor-ratio gain stage
+       ahead of the follower in test mode.
+     - testmode bench; crossing runs.
+
+4. Review of the gain-partition change
+======================================
+
+The change note (Brim gain partition and zero-level path, step 2) was given
+to a fresh reviewer with the specification, the plan and the circuit before
+it was built into the whole circuit. The reviewer worked cases by hand from
+the note, the netlists, the kit's model files and the block-bench logs then
+in the build folder, and simulated nothing. The table gives each finding
+and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - C1
+     - At -40 C and 1.58 V the no-bleed drop (about 0.60 V) is 10 mV short of
+       the 0.613 V that the zero level needs, so the servo leaves its range
+       with no margin for mismatch.
+     - Blocks zero_level, costs drift
+     - The tail took a blend of IPTAT and IPTAT2 that raises it by 5 % at
+       -40 C, and the follower became four Nx=1 instances, whose higher VBE
+       lowers the drop needed. The bleed is now off only in the last 4 to
+       5 mV of the 0.10 V level at -40 C and 1.58 V (sub_dc, schematic,
+       tt and ff). Open to that extent.
+     - project row zero_level; sub_dc at -40 C and 1.58 V.
+   * - C2
+     - At 125 C and 1.43 V the -5 dBm output needs the pair's collector at
+       1.37 V, which leaves the bleed 0.06 V, under its saturation voltage.
+     - Blocks transfer_unsaturated at that crossing
+     - The zero level moved from 0.15 to 0.10 V, which gives 50 mV. The
+       crossing's transfer is recorded by make crossings.
+     - crossing record (doc/crossings.md).
+   * - C3
+     - The gain law (-0.33 and +0.70 dB) and the divider's detuned
+       compensation (-0.11 and +0.20 dB at the drift bench's reading time)
+       add to about 1 dB at 125 C before mismatch.
+     - Blocks drift on budget
+     - The tail law took the gain law to -0.33 and +0.48 dB (sub_dc with
+       the det_law steps). The divider keeps its rhigh leg, because equal
+       legs leave the tail with no headroom at slow_cold (0.05 V at
+       -5 dBm); the note and the drift bench's comment now say that the
+       compensation error is not common to all temperatures.
+     - drift row with 12 samples at each corner.
+   * - C4
+     - The tail runs at 0.12 to 0.15 V at ff, 125 C and 1.43 V, where a
+       10 um by 2 um finger at 28 uA needs about 0.23 V, so it runs about
+       10 % low there.
+     - Costs margin at a crossing
+     - Not changed. The tail's lower law at 125 C reduces its current by
+       7 % against the PTAT tail the reviewer read. The crossing's
+       function and sub_dc rows record it.
+     - crossing record (doc/crossings.md).
+   * - C5
+     - The zero level's change to 125 C is 3.4 mV sigma against a 3 mV
+       budget; the rhigh leg of the divider adds 2.4 mV at OUT; the
+       followers are Nx=2 instances.
+     - Costs margin
+     - The followers became Nx=1 instances. A divider of 8 um legs halved
+       the rhigh leg's spread but its wiring capacitance detuned the
+       compensation, so it was not kept. The change to 125 C is reported,
+       not met by budget.
+     - drift row with 12 samples at each corner.
+   * - C6
+     - The PTAT-squared output biases nothing, so the squarer serves no
+       block and the planned IPTAT2 mirror fault could move no figure.
+     - Conflicts with the plan
+     - One sixth of IPTAT2 now sets the tail's law, so an IPTAT2 mirror
+       slip moves the tail, the pair's gain and the standing drop.
+     - transfer and drift rows.

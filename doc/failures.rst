@@ -171,3 +171,71 @@ sign-off runs.
    Pulse edges meant as time marks set no breakpoints with zero pulse width,
    so the burst ran on truncation-error steps and read 7 % low. A
    truncation-error tolerance of 1 reads within 1 % of 1 ps steps.
+
+8. Gain partition and zero-level path
+=====================================
+
+The entries below come from the block benches sub_dc, det_law and det_top
+(benches/design.toml) and from single-corner runs of the sign-off benches,
+all on the schematic.
+
+8.1 Servo offset of 17 mV at fast_hot
+   With the replica's bleed made equal to the real one, the control device
+   carried twice its old current at a quarter of the amplifier mirror's
+   density, and the single-stage amplifier's low gain turned the VGS
+   difference into offset. The control device became a copy of the mirror
+   diode, which left under 1 mV.
+
+8.2 Replica 13 mV off the real output at fast_hot
+   The replica's divider was drawn 1 um wide against the pair's 4 um legs,
+   and the heads' share of each leg set its base 15 mV higher, and with it
+   the replica tail's VDS. The replica and dummy dividers are now drawn like
+   the pair's.
+
+8.3 Gain flat over the corners with rppd degeneration
+   The gain from DET to OUT was 2.29 at slow_cold and 2.33 at fast_hot,
+   while the -30 dBm slope at fast_hot and the -5 dBm swing at slow_cold
+   need a ratio near 1.45. The degeneration became mostly rhigh, whose
+   process spread gives the ratio.
+
+8.4 Cell-bias blend lowered the fast_hot slope
+   One of the VB replica's feed units on IPTAT2 instead of IPTAT cut the
+   -30 dBm step at fast_hot from 1.43 to 1.31 mV (det_law), because the cell
+   then left the 77 GHz match. The feed stays PTAT.
+
+8.5 Top slope ratio of 1.2 with a larger tail
+   A 10 % larger tail, meant to widen the servo's range at -40 C, raised the
+   bleed current by 35 % and pushed the bleed out of saturation at full
+   swing, and the servo lost range at fast_hot. The tail went back, and its
+   law changed instead (8.7).
+
+8.6 Servo out of range at -40 C and 1.58 V
+   The PTAT tail's no-bleed drop at -40 C was just the drop that the zero
+   level needs at 1.58 V, and OUT rested at 0.160 V (startup bench, tt).
+   The tail's law and the smaller follower of 8.7 and 8.9 leave 4 to 5 mV.
+
+8.7 Tail at half PTAT-squared subtraction too flat
+   Taking one third of IPTAT2 out of the tail's reference made the drift
+   law flat (-0.31 and +0.29 dB) but left the servo out of range at
+   fast_hot and the top slope ratio at 1.12 at slow_cold. One sixth keeps
+   both (drift law -0.32 and +0.48 dB).
+
+8.8 Mirror ratios off by 8 % with mixed finger widths
+   A 6.7 um subtracting finger against 10 um fingers elsewhere took 11.6
+   instead of 13.3 uA. Every finger in the subtractor's mirrors is now
+   10 um by 2 um.
+
+8.9 Pair VBC of 302 mV at 125 C and 1.58 V
+   The 0.10 V zero level lowered the pair's collector by 50 mV. The
+   followers became four Nx=1 instances, whose VBE is 18 mV higher, for
+   280 mV at typical and 246 mV at fast_hot.
+
+8.10 Servo offset of 7 mV at 125 C with the 0.10 V level
+   At the lower input level the amplifier's PMOS inputs left saturation and
+   its gain fell to about 6. Wider mirror and control devices (32 um by
+   4 um) lower the output's level and left under 3 mV.
+
+8.11 Divider with 8 um legs
+   Doubling the legs' width halves the rhigh leg's spread, but its area
+   added capacitance that detuned the compensation and raised the
+   input-referred noise by 7 %. The 4 um legs stay.

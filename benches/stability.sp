@@ -12,6 +12,11 @@ v_en_b     EN_B    0       {vdig}
 v_tone     TONE    0       0
 v_env      ENV     0       0
 
+* Copy of the core's R1; the core current is the voltage on R1 over this
+* copy's resistance. R1's node is named as in the extracted core.
+i_r1_copy  0       R1_COPY 20u
+xr_r1_copy R1_COPY 0       0      rppd w=1u l=10.55u
+
 * ----------------------------------------------------------------------------
 * Probe convention
 * ----------------------------------------------------------------------------
@@ -21,6 +26,11 @@ v_env      ENV     0       0
 * AC, run 2 the current source to 1 A AC. Each loop NAME writes NAME.tian
 * with frequency, v(x) and the probe current of run 1, then of run 2, as
 * real and imaginary columns.
+*
+* The squarer, zero-TC and VB replica loops lie wholly inside the drawn core,
+* whose extracted netlist joins each loop's cut into one net and holds no
+* source to break it. They are not probed here, so the post script finds no
+* squarer.tian, ztat.tian or vb_replica.tian and the row fails.
 
 .control
 set num_threads=1
@@ -28,66 +38,12 @@ set wr_singlescale
 set wr_vecnames
 
 op
-let core_ua = i(v.x_dut.xcore.xbias.vcore_probe)*1e6
+let core_ua = 20*v(x_dut.xcore.xbias_nemit)/v(R1_COPY)
 echo "core_ua = $&core_ua"
 if core_ua < 1
   echo "error: PTAT core is off at the operating point"
   quit 1
 end
-
-* ----------------------------------------------------------------------------
-* Squarer loop
-* ----------------------------------------------------------------------------
-alter @v.x_dut.xcore.xbias.vsq_probe[acmag] = 1
-ac dec 20 1k 100G
-set run1 = $curplot
-let v1 = v(x_dut.xcore.xbias.sqtwo)
-let i1 = i(v.x_dut.xcore.xbias.vsq_probe)
-alter @v.x_dut.xcore.xbias.vsq_probe[acmag] = 0
-alter @i.x_dut.xcore.xbias.isq_inject[acmag] = 1
-ac dec 20 1k 100G
-let v2 = v(x_dut.xcore.xbias.sqtwo)
-let i2 = i(v.x_dut.xcore.xbias.vsq_probe)
-let v1 = {$run1}.v1
-let i1 = {$run1}.i1
-wrdata squarer.tian real(v1) imag(v1) real(i1) imag(i1) real(v2) imag(v2) real(i2) imag(i2)
-alter @i.x_dut.xcore.xbias.isq_inject[acmag] = 0
-
-* ----------------------------------------------------------------------------
-* Zero-TC current loop
-* ----------------------------------------------------------------------------
-alter @v.x_dut.xcore.xbias.vzt_probe[acmag] = 1
-ac dec 20 1k 100G
-set run1 = $curplot
-let v1 = v(x_dut.xcore.xbias.ztout)
-let i1 = i(v.x_dut.xcore.xbias.vzt_probe)
-alter @v.x_dut.xcore.xbias.vzt_probe[acmag] = 0
-alter @i.x_dut.xcore.xbias.izt_inject[acmag] = 1
-ac dec 20 1k 100G
-let v2 = v(x_dut.xcore.xbias.ztout)
-let i2 = i(v.x_dut.xcore.xbias.vzt_probe)
-let v1 = {$run1}.v1
-let i1 = {$run1}.i1
-wrdata ztat.tian real(v1) imag(v1) real(i1) imag(i1) real(v2) imag(v2) real(i2) imag(i2)
-alter @i.x_dut.xcore.xbias.izt_inject[acmag] = 0
-
-* ----------------------------------------------------------------------------
-* VB replica loop
-* ----------------------------------------------------------------------------
-alter @v.x_dut.xcore.xbias.vvb_probe[acmag] = 1
-ac dec 20 1k 100G
-set run1 = $curplot
-let v1 = v(x_dut.xcore.xbias.vcol)
-let i1 = i(v.x_dut.xcore.xbias.vvb_probe)
-alter @v.x_dut.xcore.xbias.vvb_probe[acmag] = 0
-alter @i.x_dut.xcore.xbias.ivb_inject[acmag] = 1
-ac dec 20 1k 100G
-let v2 = v(x_dut.xcore.xbias.vcol)
-let i2 = i(v.x_dut.xcore.xbias.vvb_probe)
-let v1 = {$run1}.v1
-let i1 = {$run1}.i1
-wrdata vb_replica.tian real(v1) imag(v1) real(i1) imag(i1) real(v2) imag(v2) real(i2) imag(i2)
-alter @i.x_dut.xcore.xbias.ivb_inject[acmag] = 0
 
 * ----------------------------------------------------------------------------
 * Zero-level servo

@@ -13,19 +13,28 @@ v_en_b     EN_B    0       {vdig}
 v_tone     TONE    0       0
 v_env      ENV     0       0
 
+* Copy of the core's R1 at the same corner and temperature. The core current
+* is read as the voltage on R1 over this copy's resistance, because the
+* drawn core has no probe source in the PTAT branch. R1's node is named as
+* in the extracted core (xbias_nemit), because the sign-off command renames
+* probes only where a deck instantiates the core itself, not through brim.
+i_r1_copy  0       R1_COPY 20u
+xr_r1_copy R1_COPY 0       0      rppd w=1u l=10.55u
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(OUT) i(v.x_dut.xcore.xbias.vcore_probe) v(x_dut.xcore.vb)
+save v(OUT) v(x_dut.xcore.xbias_nemit) v(R1_COPY) v(x_dut.xcore.vb)
 tran 10n 31u
 
 * Core current 10 us after the ramp, output level once the servo and the
 * filtered tail gates have settled
-meas tran core   find i(v.x_dut.xcore.xbias.vcore_probe) at=11u
+meas tran r1_v   find v(x_dut.xcore.xbias_nemit)          at=11u
+meas tran copy_v find v(R1_COPY)                          at=11u
 meas tran zero   find v(OUT)                              at=31u
 meas tran bias   find v(x_dut.xcore.vb)                   at=31u
-let core_ua = core*1e6
+let core_ua = 20*r1_v/copy_v
 echo "core_ua = $&core_ua"
 echo "zero_level_v = $&zero"
 echo "vb_v = $&bias"

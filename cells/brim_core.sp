@@ -28,8 +28,4 @@ xr_dc_r    E_REF2 GND  GND   rppd     w=2u    l=1.27u
 * ----------------------------------------------------------------------------
 xbias      VCC   GND   IREF  VB    ITAIL IEF ITEST ISERVO ptat2_bias
 
-* Estimated wire loads
-c_wire_vb  VB    GND  20f
-c_wire_ret RF_RET GND 10f
-
 .ends brim_core

@@ -33,8 +33,4 @@ xr_load_p C_MID C   GND       rppd    w=4u    l=0.84u
 * the pair's dividers and adds about 0.15 ns to the envelope rise
 xc_filter C    GND            cap_cmim w=11.4u l=11.4u
 
-* Estimated wire loads
-c_wire_c  C    GND  8f
-c_wire_e  E    GND  6f
-
 .ends det_cell

@@ -12,10 +12,7 @@
 
 * mirror, 20 uA each
 xmcore1  nbase  pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmcore2  pdiode pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-
-* core branch current probe
-vcore_probe pdiode pgate 0
+xmcore2  pgate  pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * unit and eight-fold npn
 xqcore1  nbase nbase GND   GND npn13G2 Nx=1
@@ -83,19 +80,15 @@ xmsql2   sqone sqdio VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=
 * The pairs' lv NMOS reach a gm/gds of only 30 at 0.3 V, so a second stage
 * adds the gain. Its PMOS runs at the load's current density, which holds
 * sqone at the level of sqdio and leaves no systematic offset.
-xmsqy    sqtwo sqone VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xmsqc    sqtwo vptat sqcas GND sg13_lv_nmos w=20u l=2u ng=1 as=6p    ad=6p    ps=40.6u pd=40.6u
+xmsqy    psq   sqone VCC VCC sg13_lv_pmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+xmsqc    psq   vptat sqcas GND sg13_lv_nmos w=20u l=2u ng=1 as=6p    ad=6p    ps=40.6u pd=40.6u
 xmsqz    sqcas nbias GND GND sg13_lv_nmos w=2u   l=2u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 
 * The sink's cascode sits on vptat like the input pairs, so the sink sees the
 * tails' VDS and matches their current despite the low gds.
 
 * Miller compensation
-xcsq     sqone sqtwo cap_cmim w=18u l=18u
-
-* labelled probe, loop break for the stability bench
-vsq_probe   psq   sqtwo 0
-isq_inject  GND   sqtwo 0
+xcsq     sqone psq   cap_cmim w=18u l=18u
 
 * ----------------------------------------------------------------------------
 * Zero-TC servo current
@@ -105,15 +98,11 @@ isq_inject  GND   sqtwo 0
 * servo's rppd, whose TC is positive, stays centred on 0.15 V.
 
 * VBE to current
-xmzt1    ztout vptat zttail GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+xmzt1    pzt   vptat zttail GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 xmzt2    ztmir vres  zttail GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 xmztt    zttail nbias GND GND   sg13_lv_nmos w=2u  l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmztl1   ztmir ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p ps=2.3u pd=2.3u
-xmztl2   ztout ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p ps=2.3u pd=2.3u
-
-* labelled probe, loop break for the stability bench
-vzt_probe   pzt   ztout 0
-izt_inject  GND   ztout 0
+xmztl2   pzt   ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p ps=2.3u pd=2.3u
 
 * R2 current source and its output copy
 xmztf    vres   pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -146,12 +135,8 @@ xrrepb   VB    vrepb GND rppd w=1u l=15.3u
 * 814 Ohm is four times the cell's 200 Ohm RDC and 3.6 Ohm of coil
 xrrepe   vrepe GND   GND rppd w=1u l=2.862u
 
-* labelled probe, loop break for the stability bench
-vvb_probe   vcolg vcol  0
-ivb_inject  GND   vcol  0
-
 * The hv sense device holds vcol near VB so the replica keeps its VCE.
-xmvsense vdrv  vcolg GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmvsense vdrv  vcol  GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmvdiode vdrv  vdrv  VCC VCC sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmvdrive VB    vdrv  VCC VCC sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmvsink  VB    nbias GND GND sg13_lv_nmos w=5u l=2u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
@@ -173,15 +158,5 @@ xmef2    IEF   pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6
 
 * ITEST, IPTAT
 xmtest   ITEST pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-cwire_pgate  pgate GND 30f
-cwire_psq    psq   GND 10f
-cwire_vb     VB    GND 20f
-cwire_vcol   vcol  GND 5f
-cwire_vres   vres  GND 5f
 
 .ends ptat2_bias

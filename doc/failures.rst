@@ -171,3 +171,51 @@ sign-off runs.
    Pulse edges meant as time marks set no breakpoints with zero pulse width,
    so the burst ran on truncation-error steps and read 7 % low. A
    truncation-error tolerance of 1 reads within 1 % of 1 ps steps.
+
+8. Layout
+=========
+
+Entries 8.1 to 8.4 come from the sign-off command's DRC, LVS and extraction
+of brim_core (`signoff run signoff/brim_core.toml --only drc,lvs,pex` and
+`signoff extract`), and 8.5 to 8.7 from single runs of the s11, startup and
+function benches on the extracted core at typical.
+
+8.1 Probe sources split nets in LVS
+   The 0 V probes of the bias generator left their two nodes as separate nets
+   in the schematic, and the 0 A injectors were refused as ideal elements. The
+   probes were taken out of the bias generator, whose loop nodes are now one
+   net each (psq, pzt, vcol).
+
+8.2 Every npn flagged for contact-bar rules
+   The layout script stripped the kit cells' text layer, which the DRC deck
+   uses to recognise an npn13G2, so its base and collector contact bars were
+   judged as plain ones (CntB.h1, nSDB.e). The text layer is kept.
+
+8.3 nBuLay slivers in the PMOS wells
+   The deck grows nBuLay under a wide NWell by itself, and the ntap1 cell's
+   own nBuLay square then left slivers under 1 um (NBL.a). The script drops
+   the tap's square, and places a tap at least every 14 um of a MOS row for
+   the latch-up rules (LU.a, LU.b).
+
+8.4 Off-grid resistor
+   The VB replica's emitter resistor (l = 2.862 um) is off the 5 nm grid.
+   It is drawn 2.86 um long, which LVS accepts within its 1 % tolerance.
+
+8.5 Input match lost to emitter wiring
+   The first layout put 22 fF on RF_E, mostly from the emitter track running
+   beside the detector base track, and S11 rose to -5.8 dB at 81 GHz. The
+   emitter tracks now lead their channels with 2 um of space on each side,
+   the base and collector stubs sit 0.85 um from the emitter stub, and one
+   spine at the array's centre joins the two rows. RF_E carries 12 fF and S11
+   is -10.3 dB at typical.
+
+8.6 Inner probes of the core not renamed
+   The sign-off command renames a schematic probe such as x1.n to the
+   extracted x1_n only where a deck instantiates the core itself. Benches
+   reach the core through cells/brim.sp, so the startup and stability benches
+   name R1's node as extracted (xbias_nemit).
+
+8.7 Bias loops cannot be broken on the extracted core
+   The squarer, zero-TC and VB replica loops lie inside the core, and with
+   their probe sources gone the extracted netlist holds no element at which a
+   Tian probe can be inserted. The stability bench no longer probes them.

@@ -206,8 +206,11 @@ function benches on the extracted core at typical.
    beside the detector base track, and S11 rose to -5.8 dB at 81 GHz. The
    emitter tracks now lead their channels with 2 um of space on each side,
    the base and collector stubs sit 0.85 um from the emitter stub, and one
-   spine at the array's centre joins the two rows. RF_E carries 12 fF and S11
-   is -10.3 dB at typical.
+   spine at the array's centre joins the two rows. The cell capacitors face
+   down into the channel over the array, with their grounded plates strapped
+   into one plane, so the bases, the collectors and CRET's ground are joined
+   there rather than at the edge of the block. RF_E carries 12 fF, DET and
+   REF 53 and 51 fF, and S11 is -10.9 dB at typical.
 
 8.6 Inner probes of the core not renamed
    The sign-off command renames a schematic probe such as x1.n to the

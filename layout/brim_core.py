@@ -127,11 +127,11 @@ ROWS = [
      npn("xdet_xq4", DET), npn("xref_xq4", REF), dummy_npn("dum_q6")],
 
     # cell capacitors and CRET
-    [("xdet_xc_base", "c_base", {"top": DET["base"], "bottom": "GND"}),
-     ("xdet_xc_filter", "c_filter", {"top": "DET", "bottom": "GND"}),
+    [("xdet_xc_filter", "c_filter", {"top": "DET", "bottom": "GND"}),
+     ("xdet_xc_base", "c_base", {"top": DET["base"], "bottom": "GND"}),
      ("xc_ret", "c_ret", {"top": "RF_RET", "bottom": "GND"}),
-     ("xref_xc_filter", "c_filter", {"top": "REF", "bottom": "GND"}),
-     ("xref_xc_base", "c_base", {"top": REF["base"], "bottom": "GND"})],
+     ("xref_xc_base", "c_base", {"top": REF["base"], "bottom": "GND"}),
+     ("xref_xc_filter", "c_filter", {"top": "REF", "bottom": "GND"})],
 
     # translinear diodes and VB replica
     [dummy_npn("dum_q7"),
@@ -199,12 +199,26 @@ PORTS = ["VCC", "GND", "RF_E", "RF_RET", "IREF", "DET", "REF",
          "ITAIL", "IEF", "ITEST", "ISERVO"]
 
 # Nets joined by a short local spine over the array rather than at the edge
-LOCAL_SPINES = {"RF_E": "array_centre", "E_REF": "array_right"}
+LOCAL_SPINES = {
+    # net          side      slot
+    "RF_E":       ("centre", 0),
+    "xdet_base":  ("left",   0),
+    "DET":        ("left",   1),
+    "xref_base":  ("right",  0),
+    "REF":        ("right",  1),
+    "E_REF":      ("right",  2),
+}
 
 # The three npn rows are centred on each other; the other rows start at the
 # spine band, so that wires from the band stay short.
 ARRAY_ROWS = (2, 3, 4)
-CELL_NETS = ("DET", "REF", "RF_RET", "VB", "xdet_base", "xref_base")
+CELL_NETS = ("RF_RET", "VB")
+
+# The cell capacitors face down into the channel over the array, so that
+# the bases and CRET reach their bypass and ground over a few microns.
+DOWN_ROWS = (5,)
+DOWN_REACH = 2.2
+ARRAY_INSET = 4.0      # room for the array's own spines on its left
 
 # Emitter nets carry the 77 GHz input; their tracks get extra space, because
 # every femtofarad on RF_E detunes the input match.
@@ -303,7 +317,7 @@ class Drawing:
 # Metal3 stub, "m5" pins a Metal5 stub. Extra shapes that a pin needs
 # (gate contacts, jogs, MIM top-plate vias) are drawn by decorate().
 
-def device_pins(key):
+def device_pins(key, down=False):
     pcell, params = DEVICES[key]
     if pcell == "npn13G2":
         return {"C": (-0.85, 1.15, "m1"), "E": (0.0, 0.0, "m2"), "B": (0.85, -1.16, "m1")}
@@ -319,6 +333,8 @@ def device_pins(key):
         return {"A": (0.3, -head, "m1"), "B": (width - 0.3, length + head, "m1")}
     if pcell == "cmim":
         side = um(params["w"])
+        if down:
+            return {"top": (side - 1.2, -1.2, "m5"), "bottom": (1.0, -0.3, "m5")}
         return {"top": (side - 1.2, side + 1.2, "m5"), "bottom": (1.0, side + 0.3, "m5")}
     if pcell in ("nmos", "pmos", "nmosHV", "pmosHV"):
         width, length = um(params["w"]), um(params["l"])
@@ -332,7 +348,7 @@ def device_pins(key):
     raise SystemExit(f"error: no pin model for {pcell}")
 
 
-def decorate(draw, key, x, y):
+def decorate(draw, key, x, y, down=False):
     pcell, params = DEVICES[key]
     if pcell in ("rppd", "rsil"):
         width = um(params["w"])
@@ -341,8 +357,12 @@ def decorate(draw, key, x, y):
             draw.box(METAL1, x - 0.655, y - head - 0.15, x + 0.3, y - head + 0.15)
     elif pcell == "cmim":
         side = um(params["w"])
-        cx, cy = x + side - 1.2, y + side + 1.2
-        draw.box(TOPMETAL1, cx - 0.82, y + side - 2.0, cx + 0.82, cy + 0.63)
+        if down:
+            cx, cy = x + side - 1.2, y - 1.2
+            draw.box(TOPMETAL1, cx - 0.82, y + 2.0, cx + 0.82, cy - 0.63)
+        else:
+            cx, cy = x + side - 1.2, y + side + 1.2
+            draw.box(TOPMETAL1, cx - 0.82, y + side - 2.0, cx + 0.82, cy + 0.63)
         draw.square(TOPVIA1, cx, cy, 0.42)
         draw.square(METAL5, cx, cy, 0.62)
     elif pcell in ("nmos", "pmos", "nmosHV", "pmosHV"):
@@ -395,48 +415,60 @@ def build(device_folder, out_path):
     array_width = max(widths[index] for index in ARRAY_ROWS)
 
     y = 0.0
-    tracks = {}        # net -> list of (y, channel)
-    channel_pins = []  # per row: list of (net, x, y, kind)
+    tracks = {}                          # net -> list of (y, channel, width)
+    channel_pins = [[] for _ in ROWS]    # per channel: (net, x, y, kind, down)
     for row_index, row in enumerate(ROWS):
-        start = band
-        if row_index in ARRAY_ROWS:
-            start = snap(band + (array_width - widths[row_index]) / 2)
-        pins, top_edge, wells = place_row(draw, top, masters, row, start, y)
-        channel_pins.append(pins)
-        if wells:
-            x0 = min(w[0] for w in wells)
-            x1 = max(w[2] for w in wells)
-            y0 = min(w[1] for w in wells)
-            y1 = max(w[3] for w in wells)
-            draw.box(NWELL, x0, y0, x1, y1)
+        if row_index in DOWN_ROWS:
+            continue
+        pins, top_edge, wells = place_row(draw, top, masters, row,
+                                          row_start(row_index, band, widths, array_width), y)
+        draw_well(draw, wells)
+        pins = [pin + (False,) for pin in pins]
 
-        # tracks of this row's channel, emitters first, then power
-        nets = sorted({p[0] for p in pins},
-                      key=lambda n: (n not in QUIET_NETS, n not in POWER_NETS, n))
+        # tracks of this row's channel, emitters first, then power; a row
+        # that faces down shares the channel below it
+        partner = row_index + 1 if row_index + 1 in DOWN_ROWS else None
+        nets = {pin[0] for pin in pins}
+        if partner is not None:
+            nets |= {net for _, (_, _, pin_nets) in entries(ROWS[partner])
+                     for net in pin_nets.values()}
+        levels = []
         ty = snap(top_edge + ROW_CLEARANCE)
         previous = 0.0
         previous_net = None
-        for net in nets:
+        for net in sorted(nets, key=lambda n: (n not in QUIET_NETS, n not in POWER_NETS, n)):
             width = POWER_WIDTH if net in POWER_NETS else TRACK_WIDTH
             space = QUIET_SPACE if {net, previous_net} & set(QUIET_NETS) else TRACK_SPACE
             ty += (previous / 2 + space + width / 2) if previous else width / 2
-            previous = width
-            previous_net = net
+            previous, previous_net = width, net
+            levels.append((net, ty, width))
             tracks.setdefault(net, []).append((ty, row_index, width))
-            net_pins = [p for p in pins if p[0] == net]
-            xs = [p[1] for p in net_pins]
+        y = snap(ty + previous / 2 + ROW_CLEARANCE + 0.5)
+
+        if partner is not None:
+            partner_pins, partner_top, _ = place_row(
+                draw, top, masters, ROWS[partner],
+                row_start(partner, band, widths, array_width), y + DOWN_REACH,
+                taps=False, down=True)
+            pins += [pin + (True,) for pin in partner_pins]
+            y = snap(partner_top + ROW_CLEARANCE + 0.5)
+        channel_pins[row_index] = pins
+
+        for net, ty, width in levels:
+            net_pins = [pin for pin in pins if pin[0] == net]
+            xs = [pin[1] for pin in net_pins]
             if net in net_spines:
                 xs.append(spine_x[net] - SPINE_WIDTH / 2)
             draw.box(METAL4, min(xs) - 0.3, ty - width / 2, max(xs) + 0.3,
                      ty + width / 2, net)
-            for _, px, py, kind in net_pins:
+            for _, px, py, kind, down in net_pins:
                 if kind == "m5":
-                    draw.stub(METAL5, px, py, ty + 0.3, 0.6, net)
+                    end_y = ty - 0.3 if down else ty + 0.3
+                    draw.stub(METAL5, px, py, end_y, 0.6, net)
                     draw.square(VIA4, px, ty, 0.19)
                 else:
                     draw.stub(METAL3, px, py - 0.15, ty + 0.15, STUB_WIDTH, net)
                     draw.square(VIA3, px, ty, 0.19)
-        y = snap(ty + previous / 2 + ROW_CLEARANCE + 0.5)
 
     # spines
     for net, x in spine_x.items():
@@ -446,14 +478,17 @@ def build(device_folder, out_path):
             draw.square(VIA4, x, ty, 0.19)
 
     # local spines over the array
-    for net, side in LOCAL_SPINES.items():
+    array_xs = [pin[1] for index in ARRAY_ROWS for pin in channel_pins[index]]
+    for net, (side, slot) in LOCAL_SPINES.items():
         levels = tracks[net]
-        xs = [p[1] for index, _ in enumerate(ROWS) for p in channel_pins[index]
-              if p[0] == net]
-        if side == "array_centre":
+        xs = [pin[1] for index in ARRAY_ROWS for pin in channel_pins[index]
+              if pin[0] == net]
+        if side == "centre":
             x = snap((min(xs) + max(xs)) / 2)
+        elif side == "left":
+            x = snap(min(array_xs) - 1.6 - slot * SPINE_PITCH)
         else:
-            x = (min(xs) - 1.2) if side == "array_left" else (max(xs) + 1.2)
+            x = snap(max(array_xs) + 1.6 + slot * SPINE_PITCH)
         ys = [t[0] for t in levels]
         draw.stub(METAL5, x, min(ys) - 0.3, max(ys) + 0.3, SPINE_WIDTH, net)
         for ty, row_index, width in levels:
@@ -515,13 +550,26 @@ def row_widths(row, masters):
     return out
 
 
-def place_row(draw, top, masters, row, start, y):
+def row_start(row_index, band, widths, array_width):
+    if row_index in ARRAY_ROWS:
+        return snap(band + ARRAY_INSET + (array_width - widths[row_index]) / 2)
+    return band
+
+
+def draw_well(draw, wells):
+    if wells:
+        draw.box(NWELL, min(w[0] for w in wells), min(w[1] for w in wells),
+                 max(w[2] for w in wells), max(w[3] for w in wells))
+
+
+def place_row(draw, top, masters, row, start, y, taps=True, down=False):
     import gdstk
 
     pcells = {DEVICES[key][0] for _, (_, key, _) in entries(row)}
     wells = []
     pins = []
     tops = []
+    plates = []
 
     # substrate or well tap at each end
     tap = "ntap" if pcells & {"pmos", "pmosHV"} else "ptap"
@@ -529,7 +577,7 @@ def place_row(draw, top, masters, row, start, y):
 
     # Latch-up rules want a tie within 20 um of every MOS diffusion, so MOS
     # rows get a tap after every few devices.
-    items = [(0.0, ("tap_left", tap, {"T": tap_net}))]
+    items = [(0.0, ("tap_left", tap, {"T": tap_net}))] if taps else []
     since_tap = 0.0
     for gap, entry in entries(row):
         (bx0, _), (bx1, _) = masters[entry[1]].bounding_box()
@@ -538,7 +586,8 @@ def place_row(draw, top, masters, row, start, y):
             since_tap = 0.0
         items.append((gap, entry))
         since_tap += gap + bx1 - bx0 + GAP
-    items.append((0.0, ("tap_right", tap, {"T": tap_net})))
+    if taps:
+        items.append((0.0, ("tap_right", tap, {"T": tap_net})))
 
     x = start
     for gap, (name, key, nets) in items:
@@ -549,8 +598,10 @@ def place_row(draw, top, masters, row, start, y):
         placements.append(f"{name:24s} {key:12s} {ox:9.3f} {oy:9.3f} "
                           f"{ox + bx0:9.3f} {oy + by0:9.3f} {ox + bx1:9.3f} {oy + by1:9.3f}")
         top.add(gdstk.Reference(master, (ox, oy)))
-        decorate(draw, key, ox, oy)
-        for pin, (px, py, kind) in device_pins(key).items():
+        decorate(draw, key, ox, oy, down)
+        if DEVICES[key][0] == "cmim" and nets["bottom"] == "GND":
+            plates.append((ox + bx0, oy + by0, ox + bx1, oy + by1))
+        for pin, (px, py, kind) in device_pins(key, down).items():
             net = nets[pin]
             if kind == "m1":
                 draw.stack_m1_m3(ox + px, oy + py, net)
@@ -565,6 +616,12 @@ def place_row(draw, top, masters, row, start, y):
                 (wx0, wy0), (wx1, wy1) = polygon.bounding_box()
                 wells.append((ox + wx0, oy + wy0, ox + wx1, oy + wy1))
         x += (bx1 - bx0) + device_gap(key)
+
+    # grounded bottom plates side by side are strapped into one plane
+    for left, right in zip(plates, plates[1:]):
+        if right[0] - left[2] < 3 * GAP:
+            draw.box(METAL5, left[2] - 0.5, y + 1.0, right[0] + 0.5,
+                     y + min(left[3], right[3]) - y - 1.0, "GND")
     return pins, max(tops), wells
 
 

@@ -178,7 +178,9 @@ sign-off runs.
 Entries 8.1 to 8.4 come from the sign-off command's DRC, LVS and extraction
 of brim_core (`signoff run signoff/brim_core.toml --only drc,lvs,pex` and
 `signoff extract`), and 8.5 to 8.7 from single runs of the s11, startup and
-function benches on the extracted core at typical.
+function benches on the extracted core at typical. The s11 figures come from
+a copy whose s11.sp reads the core current as startup.sp does, because the
+committed s11.sp still reads the probe that the drawn core no longer has.
 
 8.1 Probe sources split nets in LVS
    The 0 V probes of the bias generator left their two nodes as separate nets

@@ -37,7 +37,7 @@ v_env      ENV     0       pwl(
 
 .control
 set num_threads=1
-save v(OUT) i(v.x_dut.xcore.xbias.vcore_probe)
+save v(OUT) v(x_dut.xcore.xbias_nemit) v(R1_COPY)
 
 * ----------------------------------------------------------------------------
 * Calibration at 27 C
@@ -52,8 +52,9 @@ meas tran zero_27   avg v(OUT) from=0.2n  to=1n
 meas tran m15_27    avg v(OUT) from=4.5n  to=6n
 meas tran m16_27    avg v(OUT) from=7.5n  to=8.5n
 meas tran m14_27    avg v(OUT) from=10n   to=11n
-meas tran core_27   avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_27_ua = core_27*1e6
+meas tran r1_27     avg v(x_dut.xcore.xbias_nemit) from=0.2n  to=1n
+meas tran copy_27   avg v(R1_COPY)                from=0.2n  to=1n
+let core_27_ua = 20*r1_27/copy_27
 echo "cal_zero_v = $&zero_27"
 echo "cal_m15_v = $&m15_27"
 echo "cal_m16_v = $&m16_27"
@@ -68,8 +69,9 @@ option temp=-40
 tran 1p 6n 0 1p
 meas tran zero_m40  avg v(OUT) from=0.2n  to=1n
 meas tran m15_m40   avg v(OUT) from=4.5n  to=6n
-meas tran core_m40  avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_m40_ua = core_m40*1e6
+meas tran r1_m40     avg v(x_dut.xcore.xbias_nemit) from=0.2n  to=1n
+meas tran copy_m40   avg v(R1_COPY)                from=0.2n  to=1n
+let core_m40_ua = 20*r1_m40/copy_m40
 echo "zero_t_m40_v = $&zero_m40"
 echo "drift_t_m40_v = $&m15_m40"
 echo "core_t_m40_ua = $&core_m40_ua"
@@ -78,8 +80,9 @@ option temp=0
 tran 1p 6n 0 1p
 meas tran zero_0  avg v(OUT) from=0.2n  to=1n
 meas tran m15_0   avg v(OUT) from=4.5n  to=6n
-meas tran core_0  avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_0_ua = core_0*1e6
+meas tran r1_0     avg v(x_dut.xcore.xbias_nemit) from=0.2n  to=1n
+meas tran copy_0   avg v(R1_COPY)                from=0.2n  to=1n
+let core_0_ua = 20*r1_0/copy_0
 echo "zero_t_0_v = $&zero_0"
 echo "drift_t_0_v = $&m15_0"
 echo "core_t_0_ua = $&core_0_ua"
@@ -88,8 +91,9 @@ option temp=85
 tran 1p 6n 0 1p
 meas tran zero_85  avg v(OUT) from=0.2n  to=1n
 meas tran m15_85   avg v(OUT) from=4.5n  to=6n
-meas tran core_85  avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_85_ua = core_85*1e6
+meas tran r1_85     avg v(x_dut.xcore.xbias_nemit) from=0.2n  to=1n
+meas tran copy_85   avg v(R1_COPY)                from=0.2n  to=1n
+let core_85_ua = 20*r1_85/copy_85
 echo "zero_t_85_v = $&zero_85"
 echo "drift_t_85_v = $&m15_85"
 echo "core_t_85_ua = $&core_85_ua"
@@ -98,8 +102,9 @@ option temp=125
 tran 1p 6n 0 1p
 meas tran zero_125  avg v(OUT) from=0.2n  to=1n
 meas tran m15_125   avg v(OUT) from=4.5n  to=6n
-meas tran core_125  avg i(v.x_dut.xcore.xbias.vcore_probe) from=0.2n  to=1n
-let core_125_ua = core_125*1e6
+meas tran r1_125     avg v(x_dut.xcore.xbias_nemit) from=0.2n  to=1n
+meas tran copy_125   avg v(R1_COPY)                from=0.2n  to=1n
+let core_125_ua = 20*r1_125/copy_125
 echo "zero_t_125_v = $&zero_125"
 echo "drift_t_125_v = $&m15_125"
 echo "core_t_125_ua = $&core_125_ua"

@@ -28,6 +28,18 @@ r_rf       RF_SRC  PORT    50
 x_net      PORT    RF_E    RF_RET  input_network
 
 * ----------------------------------------------------------------------------
+* PTAT core current
+* ----------------------------------------------------------------------------
+* A copy of the core's R1 at the same corner and temperature carries 20 uA,
+* and the core current is read as 20 uA times the voltage on R1 over the
+* copy's, because the drawn core has no probe source in the PTAT branch.
+* R1's node is named as in the extracted core (xbias_nemit), because the
+* sign-off command renames inner nets only where a deck instantiates the
+* core itself, not through brim.
+i_r1_copy  0       R1_COPY 20u
+xr_r1_copy R1_COPY 0       0      rppd w=1u l=10.55u
+
+* ----------------------------------------------------------------------------
 * Device under test and the monitor ADC buffer's load
 * ----------------------------------------------------------------------------
 x_dut      VCC     0       RF_E    RF_RET IREF TEST_IN TEST_EN OUT brim

@@ -21,7 +21,7 @@ v_env      ENV     0       pwl(0 0 15u 0 15.00005u 0.1125)
 
 .control
 set num_threads=1
-save v(OUT) v(x_dut.xcore.xdet.base) v(x_dut.det) v(x_dut.xsub.pb_d) v(x_dut.xsub.pc)
+save v(OUT) v(x_dut.xcore.xdet_base) v(x_dut.det) v(x_dut.xsub.pb_d) v(x_dut.xsub.pc)
 tran 1p 15.025u 0 10n
 meas tran zero_v  avg v(OUT) from=14.99u to=15u
 meas tran burst_v avg v(OUT) from=15.02u to=15.025u
@@ -31,7 +31,7 @@ echo "response_mv = $&response_mv"
 
 * Forward VBC of the detector and of the pair's DET side, worst of no input
 * and the burst
-let vbc_detector = v(x_dut.xcore.xdet.base) - v(x_dut.det)
+let vbc_detector = v(x_dut.xcore.xdet_base) - v(x_dut.det)
 let vbc_pair = v(x_dut.xsub.pb_d) - v(x_dut.xsub.pc)
 meas tran vbc_det_max  max vbc_detector from=14.99u to=15.025u
 meas tran vbc_pair_max max vbc_pair     from=14.99u to=15.025u

@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 op
-let core_ua = i(v.x_dut.xcore.xbias.vcore_probe)*1e6
+let core_ua = 20*v(x_dut.xcore.xbias_nemit)/v(R1_COPY)
 echo "core_ua = $&core_ua"
 if core_ua < 1
   echo "error: PTAT core is off at the operating point"

@@ -12,11 +12,6 @@ v_en_b     EN_B    0       {vdig}
 v_tone     TONE    0       0
 v_env      ENV     0       0
 
-* Copy of the core's R1; the core current is the voltage on R1 over this
-* copy's resistance. R1's node is named as in the extracted core.
-i_r1_copy  0       R1_COPY 20u
-xr_r1_copy R1_COPY 0       0      rppd w=1u l=10.55u
-
 * ----------------------------------------------------------------------------
 * Probe convention
 * ----------------------------------------------------------------------------
@@ -28,9 +23,10 @@ xr_r1_copy R1_COPY 0       0      rppd w=1u l=10.55u
 * real and imaginary columns.
 *
 * The squarer, zero-TC and VB replica loops lie wholly inside the drawn core,
-* whose extracted netlist joins each loop's cut into one net and holds no
-* source to break it. They are not probed here, so the post script finds no
-* squarer.tian, ztat.tian or vb_replica.tian and the row fails.
+* whose extracted netlist joins each loop's cut into one net. The command
+* tools/stability_bench.py breaks them in a copy of that netlist, adds their
+* probe runs ahead of .endc and runs this deck; only the servo's probe is
+* written here.
 
 .control
 set num_threads=1

@@ -13,14 +13,6 @@ v_en_b     EN_B    0       {vdig}
 v_tone     TONE    0       0
 v_env      ENV     0       0
 
-* Copy of the core's R1 at the same corner and temperature. The core current
-* is read as the voltage on R1 over this copy's resistance, because the
-* drawn core has no probe source in the PTAT branch. R1's node is named as
-* in the extracted core (xbias_nemit), because the sign-off command renames
-* probes only where a deck instantiates the core itself, not through brim.
-i_r1_copy  0       R1_COPY 20u
-xr_r1_copy R1_COPY 0       0      rppd w=1u l=10.55u
-
 .options method=gear reltol=1e-4
 
 .control

@@ -17,19 +17,20 @@ v_env      ENV     0       0
 
 .control
 set num_threads=1
-save v(VCC) v(OUT) i(v.x_dut.xcore.xbias.vcore_probe) v(x_dut.xcore.xbias.pgate)
-+ v(x_dut.xcore.xbias.psq) v(x_dut.xsub.bleed_f) v(x_dut.xsub.amp_o)
+save v(VCC) v(OUT) v(x_dut.xcore.xbias_nemit) v(R1_COPY) v(x_dut.xcore.xbias_pgate)
++ v(x_dut.xcore.xbias_psq) v(x_dut.xsub.bleed_f)
 tran 1n 12u
 
 * Core current 10 us after the ramp
-meas tran core find i(v.x_dut.xcore.xbias.vcore_probe) at=10.01u
-let core_ua = core*1e6
+meas tran r1_v   find v(x_dut.xcore.xbias_nemit) at=10.01u
+meas tran copy_v find v(R1_COPY)                at=10.01u
+let core_ua = 20*r1_v/copy_v
 echo "core_ua = $&core_ua"
 
 * Largest gate drive on the bias block's and the bleeds' thin-oxide PMOS,
 * whose gates sit near VCC in operation and near ground in the zero state
-let vsg_core  = v(VCC) - v(x_dut.xcore.xbias.pgate)
-let vsg_sq    = v(VCC) - v(x_dut.xcore.xbias.psq)
+let vsg_core  = v(VCC) - v(x_dut.xcore.xbias_pgate)
+let vsg_sq    = v(VCC) - v(x_dut.xcore.xbias_psq)
 let vsg_bleed = v(VCC) - v(x_dut.xsub.bleed_f)
 meas tran core_max  max vsg_core
 meas tran sq_max    max vsg_sq

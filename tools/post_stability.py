@@ -10,13 +10,10 @@ from pathlib import Path
 import brim_measure as measure
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("files", nargs="+")
-    arguments = parser.parse_args()
-
+def margin_figures(files):
+    """Least phase margin and each loop's margin and crossover."""
     loops = {}
-    for name in arguments.files:
+    for name in files:
         loop = Path(name).name
         if not loop.endswith(".tian"):
             measure.fail(f"{name}: probe files are named NAME.tian")
@@ -37,6 +34,13 @@ def main():
         margins.append(margin)
         figures += [(f"pm_{loop}_deg", margin), (f"fc_{loop}_hz", crossover)]
     return [("pm_deg", min(margins))] + figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("files", nargs="+")
+    arguments = parser.parse_args()
+    return margin_figures(arguments.files)
 
 
 if __name__ == "__main__":

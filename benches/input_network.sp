@@ -6,8 +6,8 @@
 
 .subckt input_network PORT RF_E RF_RET
 
-.param l_coil = 110p
-.param c_series = 58f
+.param l_coil = 95p
+.param c_series = 64f
 .param c_pad = 25f
 .param r_coil = {2*3.14159265*77e9*l_coil/15}
 

@@ -15,16 +15,18 @@
 xr_top_d   DET   PB_D  GND   rppd     w=4u    l=140u
 xr_bp_d    PB_D  RB_D  GND   rppd     w=4u    l=92u
 xr_bh_d    RB_D  GND   GND   rhigh    w=4u    l=70u
-* 1.9 and 0.6 pF match the legs at 27 C and hold the kT/C noise near 40 uV.
-* rhigh's TC detunes them by about 3 % at either end, which settles in 18 ns.
+* 1.9 and 0.47 pF, with the pair's 0.14 pF at the base, match the legs at
+* 27 C and hold the kT/C noise near 40 uV.
+* rhigh's TC detunes them by 3 to 5 % at the temperature ends, which settles
+* in 18 ns.
 xc_top_d   DET   PB_D        cap_cmim w=36u   l=36u
-xc_bot_d   PB_D  GND         cap_cmim w=20u   l=20u
+xc_bot_d   PB_D  GND         cap_cmim w=17.7u l=17.7u
 
 xr_top_r   REF   PB_R  GND   rppd     w=4u    l=140u
 xr_bp_r    PB_R  RB_R  GND   rppd     w=4u    l=92u
 xr_bh_r    RB_R  GND   GND   rhigh    w=4u    l=70u
 xc_top_r   REF   PB_R        cap_cmim w=36u   l=36u
-xc_bot_r   PB_R  GND         cap_cmim w=20u   l=20u
+xc_bot_r   PB_R  GND         cap_cmim w=17.7u l=17.7u
 
 * ----------------------------------------------------------------------------
 * Subtracting pair

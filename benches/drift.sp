@@ -20,9 +20,9 @@ v_tone     TONE    0       0
 *
 *   level      start    end      read from   amplitude
 *   zero       0        0        0           0
-*   -15 dBm    0        3.5 ns   3 ns        0.112468 V
-*   -16 dBm    3.5 ns   6 ns     5.5 ns      0.100237 V
-*   -14 dBm    6 ns     8.5 ns   8 ns        0.126191 V
+*   -15 dBm    0        3 ns     2.5 ns      0.112468 V
+*   -16 dBm    3 ns     5 ns     4.5 ns      0.100237 V
+*   -14 dBm    5 ns     7 ns     6.5 ns      0.126191 V
 *
 * Every temperature reads -15 dBm at the same time after the same edge, so
 * the self-heating tail at that time is common to the calibration and the
@@ -30,10 +30,14 @@ v_tone     TONE    0       0
 * its remainder at the reading time is part of the drift that is judged.
 
 v_env      ENV     0       pwl(
-+ 0         0         0.050n    0.112468  3.500n    0.112468
-+ 3.550n    0.100237  6.000n    0.100237
-+ 6.050n    0.126191  8.500n    0.126191
++ 0         0         0.050n    0.112468  3.000n    0.112468
++ 3.050n    0.100237  5.000n    0.100237
++ 5.050n    0.126191  7.000n    0.126191
 + )
+
+* KLU solves these transients about 8 % faster with the same figures; it
+* stays out of the noise bench, where it breaks .noise.
+.options klu
 
 .control
 set num_threads=1
@@ -47,11 +51,11 @@ save v(OUT) v(x_dut.xcore.xbias_nemit) v(R1_COPY)
 * run throughout, because the carrier is on for all but the first
 * nanosecond.
 option temp=27
-tran 1p 8.5n 0 1p
+tran 1p 7n 0 1p
 meas tran zero_27  find v(OUT) at=0
-meas tran m15_27    avg v(OUT) from=3n    to=3.5n
-meas tran m16_27    avg v(OUT) from=5.5n  to=6n
-meas tran m14_27    avg v(OUT) from=8n    to=8.5n
+meas tran m15_27    avg v(OUT) from=2.5n  to=3n
+meas tran m16_27    avg v(OUT) from=4.5n  to=5n
+meas tran m14_27    avg v(OUT) from=6.5n  to=7n
 meas tran r1_27     find v(x_dut.xcore.xbias_nemit) at=0
 meas tran copy_27   find v(R1_COPY)                at=0
 let core_27_ua = 20*r1_27/copy_27
@@ -69,9 +73,9 @@ echo "core_t_27_ua = $&core_27_ua"
 * the calibration stays the 27 C one. The sweep through 0 and 85 C is the
 * drift_sweep bench, run by make outside sign-off.
 option temp=-40
-tran 1p 3.5n 0 1p
+tran 1p 3n 0 1p
 meas tran zero_m40  find v(OUT) at=0
-meas tran m15_m40   avg v(OUT) from=3n    to=3.5n
+meas tran m15_m40   avg v(OUT) from=2.5n  to=3n
 meas tran r1_m40     find v(x_dut.xcore.xbias_nemit) at=0
 meas tran copy_m40   find v(R1_COPY)                at=0
 let core_m40_ua = 20*r1_m40/copy_m40
@@ -80,9 +84,9 @@ echo "drift_t_m40_v = $&m15_m40"
 echo "core_t_m40_ua = $&core_m40_ua"
 
 option temp=125
-tran 1p 3.5n 0 1p
+tran 1p 3n 0 1p
 meas tran zero_125  find v(OUT) at=0
-meas tran m15_125   avg v(OUT) from=3n    to=3.5n
+meas tran m15_125   avg v(OUT) from=2.5n  to=3n
 meas tran r1_125     find v(x_dut.xcore.xbias_nemit) at=0
 meas tran copy_125   find v(R1_COPY)                at=0
 let core_125_ua = 20*r1_125/copy_125

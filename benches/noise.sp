@@ -16,9 +16,9 @@ v_tone     TONE    0       dc 0 ac 1
 * ----------------------------------------------------------------------------
 * Envelope
 * ----------------------------------------------------------------------------
-* Zero input at the operating point and for 4 ns, then -35 dBm (0.011247 V
-* open circuit) with a 50 ps edge
-v_env      ENV     0       pwl(0 0 4n 0 4.05n 0.011247 19n 0.011247)
+* Zero input at the operating point, then -35 dBm (0.011247 V open circuit)
+* with a 50 ps edge, read 9 to 10 ns after it
+v_env      ENV     0       pwl(0 0 0.05n 0.011247 10n 0.011247)
 
 * ----------------------------------------------------------------------------
 * rppd noise check
@@ -69,9 +69,9 @@ echo "rppd_expected_nv = $&rppd_expected_nv"
 * Square-law response at -35 dBm
 * ----------------------------------------------------------------------------
 save v(OUT)
-tran 1p 19n 0 1p
-meas tran zero_v avg v(OUT) from=1n  to=4n
-meas tran m35_v  avg v(OUT) from=18n to=19n
+tran 1p 10n 0 1p
+meas tran zero_v find v(OUT) at=0
+meas tran m35_v  avg v(OUT) from=9n to=10n
 .endc
 
 .end

@@ -25,7 +25,7 @@ v_env      ENV     0       0
 * The squarer, zero-TC and VB replica loops lie wholly inside the drawn core,
 * whose extracted netlist joins each loop's cut into one net. The command
 * tools/stability_bench.py breaks them in a copy of that netlist, adds their
-* probe runs ahead of .endc and runs this deck; only the servo's probe is
+* probe runs at the end of the control block and runs this deck; only the servo's probe is
 * written here.
 
 .control

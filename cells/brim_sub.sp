@@ -66,7 +66,11 @@ xr_eh_r    EM_R  TAIL  GND   rhigh    w=16u   l=3u
 * 27 C tail before any bleed. The reference side's 0.93 kOhm brings its VCE
 * toward the detector side's and keeps its forward VBC below 0.3 V at
 * -5 dBm.
-xr_load    VCC   PC    GND   rppd     w=4u    l=32.8u
+xr_load    VCC   PC    GND   rppd     w=4u    l=33.65u
+xm_sink    PC_S  TAIL_G GND GND sg13_lv_nmos w=20u l=2u ng=2
++ as=3.4p  ad=3.4p  ps=24u  pd=24u
+xm_sink_c  PC    VCC   PC_S GND sg13_hv_nmos w=8u l=0.5u ng=2
++ as=1.4p  ad=1.4p  ps=11u  pd=11u
 xr_load_r  VCC   PC_R  GND   rppd     w=4u    l=14u
 
 * ----------------------------------------------------------------------------
@@ -142,7 +146,11 @@ xq_x8      PC_X  PB_X  EX    GND  npn13G2 Nx=1
 xr_ep_x    EX    EM_X  GND   rppd     w=8u    l=1u
 xr_eh_x    EM_X  TAIL_X GND  rhigh    w=16u   l=3u
 
-xr_load_x  VCC   PC_X  GND   rppd     w=4u    l=32.8u
+xr_load_x  VCC   PC_X  GND   rppd     w=4u    l=33.65u
+xm_sink_x  PX_S  TAIL_G GND GND sg13_lv_nmos w=20u l=2u ng=2
++ as=3.4p  ad=3.4p  ps=24u  pd=24u
+xm_sink_xc PC_X  VCC   PX_S GND sg13_hv_nmos w=8u l=0.5u ng=2
++ as=1.4p  ad=1.4p  ps=11u  pd=11u
 xq_efx1    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
 xq_efx2    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
 xq_efx3    VCC   PC_X  OUT_X GND  npn13G2 Nx=1

@@ -141,7 +141,11 @@ def main():
 
     # The servo loop's probe lives in the subtractor's schematic
     deck = (ROOT / "benches" / "stability.sp").read_text()
-    control = deck.index(".endc")
+    endings = [match.start() for match in re.finditer(r"^\.endc\s*$", deck,
+                                                     re.M)]
+    if len(endings) != 1:
+        measure.fail("benches/stability.sp needs exactly one .endc line")
+    control = endings[0]
     blocks = "".join(loop_block(loop, net) for loop, net, _ in LOOPS)
     deck = deck[:control] + blocks + deck[control:]
     title, body = deck.split("\n", 1)

@@ -316,6 +316,100 @@ def testmode_figures(rf_zero, rf_on, test_zero, test_on):
     ]
 
 
+# The tone is exactly 1 GHz, so a mean over one period strips its ripple and
+# leaves the level that the tester reads.
+TONE_PERIOD    = 1e-9
+SETTLE_SHARE   = 0.01
+SETTLE_POINTS  = 100
+
+
+def cycle_means(time, value, start, stop, period=TONE_PERIOD):
+    """Instants t on a grid of period/SETTLE_POINTS from start + period to
+    stop, and the mean of value over [t - period, t] at each."""
+    if start < time[0] or stop > time[-1]:
+        fail(f"span {start:g} to {stop:g} s is outside the data, "
+             f"{time[0]:g} to {time[-1]:g} s")
+    if stop - start < 2 * period:
+        fail(f"span {start:g} to {stop:g} s is shorter than two periods")
+
+    # The trace is piecewise linear, so its running integral is exact.
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time)
+                                            * (value[1:] + value[:-1]) / 2)))
+    step = period / SETTLE_POINTS
+    count = int(np.floor((stop - start - period) / step + 1e-9)) + 1
+    instants = start + period + step * np.arange(count)
+    means = (np.interp(instants, time, area)
+             - np.interp(instants - period, time, area)) / period
+    return instants, means
+
+
+def settle_time(time, value, event, stop, level, tolerance, read_from):
+    """Time from event until the one-period mean stays within tolerance of
+    level. It must do so before read_from, where the level is read."""
+    instants, means = cycle_means(time, value, event, stop)
+    outside = np.flatnonzero(np.abs(means - level) > tolerance)
+    if outside.size == 0:
+        return instants[0] - event
+    last = instants[outside[-1]] + (instants[1] - instants[0])
+    if last > read_from:
+        fail(f"still {abs(means[outside[-1]] - level) * 1e3:.4g} mV off its "
+             f"level at {last * 1e9:.4g} ns, inside the reading window from "
+             f"{read_from * 1e9:.4g} ns")
+    return last - event
+
+
+def testmode_trace_figures(time, value, enable, tone_off, tone_on, end,
+                           window):
+    """Zero, test level, ripple and settling of a test-mode trace.
+
+    The tone runs from the start, TEST_EN rises at enable, the tone stops
+    at tone_off and starts again at tone_on, and the trace ends at end.
+    Each level is the mean of the window before the next event. A
+    settling time ends when the one-period mean stays within SETTLE_SHARE
+    of the test step from its level, which must happen before its reading
+    window opens.
+    """
+    if not 0 < window:
+        fail(f"window {window:g} s is not positive")
+    events = [("TEST_EN rising", enable), ("tone stop", tone_off),
+              ("tone start", tone_on), ("end", end)]
+    for (first, early), (second, late) in zip(events, events[1:]):
+        if late - early < window + 2 * TONE_PERIOD:
+            fail(f"{second} at {late:g} s leaves no settling time after "
+                 f"{first} at {early:g} s with a {window:g} s window")
+    if time[0] > 0 or time[-1] < end - 1e-6 * window:
+        fail(f"trace runs from {time[0]:g} to {time[-1]:g} s, not 0 to "
+             f"{end:g} s")
+    end = min(end, time[-1])
+
+    level_enable = window_mean(time, value, tone_off - window, tone_off)
+    zero = window_mean(time, value, tone_on - window, tone_on)
+    level = window_mean(time, value, end - window, end)
+    step = level - zero
+    if step <= 0:
+        fail(f"test step is {step * 1e3:.4g} mV, not positive")
+
+    tolerance = SETTLE_SHARE * step
+    settle_enable = settle_time(time, value, enable, tone_off, level_enable,
+                                tolerance, tone_off - window)
+    settle_zero = settle_time(time, value, tone_off, tone_on, zero,
+                              tolerance, tone_on - window)
+    settle_tone = settle_time(time, value, tone_on, end, level, tolerance,
+                              end - window)
+
+    inside = (time >= end - window) & (time <= end)
+    ripple = float(np.ptp(value[inside]))
+    return {
+        "test_zero_v":         zero,
+        "test_on_v":           level,
+        "test_enable_gap_pct": (level_enable - level) / step * 100,
+        "test_ripple_mv":      ripple * 1e3,
+        "settle_enable_ns":    settle_enable * 1e9,
+        "settle_zero_ns":      settle_zero * 1e9,
+        "settle_tone_ns":      settle_tone * 1e9,
+    }
+
+
 def noise_figures(noise_rms, zero, m35):
     response = m35 - zero
     if noise_rms <= 0:

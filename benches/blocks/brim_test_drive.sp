@@ -1,230 +1,188 @@
-brim_test_drive block bench
+test_drive: core and test path, steps and swings at DET and REF
 * ============================================================================
-* brim_test_drive.sp     test path drive, source resistance and filters
+* brim_test_drive.sp   test drive on the core, read between DET and REF
 * ============================================================================
+
+.include cells/det_cell.sp
+.include cells/ptat2_bias.sp
+.include cells/brim_core.sp
+.include cells/brim_test.sp
+.include benches/input_network.sp
 
 .options method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
-* Supplies and enable
+* Supplies, reference current and enable
 * ----------------------------------------------------------------------------
+* The test block has its own supply probe, so its idle current is read
+* apart from the core's.
 
-vsupply     vdd       0         {vdd}
-vvcc_probe  vdd       vcc_dut   0                       $ probe of the block's supply current
-vlogic      vdig      0         {vdig}
-
-* The inverter turns the falling PWL edge at 50 ns into the rising TEST_EN.
-vdrive      drive     0         dc {vdig}  pwl(0 {vdig} 50n {vdig} 50.1n 0)
-xinverter   test_en   drive     vdig  0  sg13g2_inv_1
-
-* ----------------------------------------------------------------------------
-* Tester tone and bias current
-* ----------------------------------------------------------------------------
-* The tone starts at 30 ns, so the idle current is read without it. ITEST
-* follows PTAT from 20 uA at 27 C, as the bias block delivers it.
-
-vtone       tone      0         dc 0  sin(0 0.1125 1g 30n)  ac 0
-rtone       tone      test_in   50
-bitest      0         itest     i = 20u*(temper+273.15)/300.15
+vcc         VCC       0         {vdd}
+vtest_vcc   VCC       vcc_test  0
+i_ref       VCC       IREF      20u
+r_ref       VCC       IREF      1meg
+c_ref       VCC       IREF      0.5p
+v_dig       VDIG      0         {vdig}
+x_en        TEST_EN   EN_B      VDIG  0  sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
-* RF_RET neighbours
+* 77 GHz port and tester tone, both 50 Ohm
 * ----------------------------------------------------------------------------
 
-vret_probe  ret       ret_dut   0                       $ probe of the test arm current
-vrdc_probe  ret       ret_rdc   0                       $ probe of the RDC current
-xrdc        ret_rdc   0         0  rppd  w=2u  l=1.74u  $ RDC about 260 Ohm
-cret        ret       0         0.7p                    $ CRET stand-in
-vjunction   ret       junction  0                       $ probe of the junction stand-in
-remitter    junction  0         65                      $ detector emitter behind the coil
-iret_ac     0         ret       dc 0  ac 0
+b_rf        RF_SRC    0         v = v(ENV)*sin(2*3.14159265358979*77e9*time)
+r_rf        RF_SRC    PORT      50
+x_net       PORT      RF_E      RF_COIL input_network
+v_coil      RF_COIL   RF_RET    0
+r_tone      TONE      TEST_IN   50
 
 * ----------------------------------------------------------------------------
-* Collector neighbours
+* Core, test path and the subtractor's input dividers
 * ----------------------------------------------------------------------------
+* The probe between the blocks reads the test arm's current. The bias
+* outputs that feed the subtractor end in resistors at their usual levels.
 
-xload_det   vdd       det       0  rppd  w=4u  l=1.3u   $ RL about 100 Ohm
-idet_bias   det       0         0.4m
-idet_tone   0         det       dc 0  sin(0 0.2m 1g)  ac 0
-vdet_probe  det       det_dut   0
+x_core      VCC 0 RF_E RF_RET IREF DET REF ITAIL IEF ITEST ISERVO  brim_core
+v_arm       RF_RET    RET_TEST  0
+x_test      vcc_test 0 TEST_IN TEST_EN ITEST RET_TEST DET REF       brim_test
+i_ret_ac    0         RF_RET    dc 0 ac 0
 
-xload_ref   vdd       ref       0  rppd  w=4u  l=1.3u
-iref_bias   ref       0         0.4m
-iref_ac     0         ref       dc 0  ac 0
-vref_probe  ref       ref_dut   0
+xr_tail     ITAIL     0   0  rppd  w=1u  l=60u
+xr_ef       IEF       0   0  rppd  w=1u  l=60u
+xr_servo    ISERVO    0   0  rppd  w=1u  l=57.4u
+
+xr_top_d    DET       PB_D  0  rppd     w=1u   l=33.6u
+xr_bot_d    PB_D      0     0  rppd     w=1u   l=79.7u
+xc_top_d    DET       PB_D     cap_cmim w=51u  l=51u
+xc_bot_d    PB_D      0        cap_cmim w=33u  l=33u
+xr_top_r    REF       PB_R  0  rppd     w=1u   l=33.6u
+xr_bot_r    PB_R      0     0  rppd     w=1u   l=79.7u
+xc_top_r    REF       PB_R     cap_cmim w=51u  l=51u
+xc_bot_r    PB_R      0        cap_cmim w=33u  l=33u
 
 * ----------------------------------------------------------------------------
-* Block under test
+* Sources
 * ----------------------------------------------------------------------------
+*   event                  time     read
+*   -15 dBm burst          1 ns     rf_on from 7 ns to 10 ns   (first run)
+*   tone on, path off      0
+*   TEST_EN rises          5 ns     level before the tone stops
+*   tone stops             155 ns   test-mode zero before the tone restarts
+*   tone restarts          255 ns   test level from 345 ns to 355 ns
+*   end                    355 ns
+* The two tone sources add to a burst that stops and restarts at zero
+* crossings, so no half cycle is rectified at either edge.
 
-xdut  vcc_dut 0 test_in test_en itest ret_dut det_dut ref_dut  brim_test
-
-* ----------------------------------------------------------------------------
-* Analyses
-* ----------------------------------------------------------------------------
+v_env       ENV       0         pwl(0 0 1n 0 1.05n 0.112468)
+v_en_b      EN_B      0         pwl(0 {vdig} 5n {vdig} 5.1n 0)
+v_tone_a    TONE      TONE_B    sin(0 0.1125 1g 0)
+v_tone_b    TONE_B    TONE_C    sin(0 -0.1125 1g 155n)
+v_tone_c    TONE_C    0         sin(0 0.1125 1g 255n)
 
 .control
 set num_threads=1
-set noaskquit
+set wr_singlescale
+set wr_vecnames
 
-* off-state loading at 77 GHz and at 1 GHz
+* ----------------------------------------------------------------------------
+* Mission mode: idle current, arm loading, junction swing at 77 GHz
+* ----------------------------------------------------------------------------
 op
-let logic_level = v(vdig)
+let logic_level = v(VDIG)
 set logic_level = "$&logic_level"
-alter iret_ac acmag = 1
+let test_idle_ua = i(vtest_vcc)*1e6
+echo "test_idle_ua = $&test_idle_ua"
+
+alter i_ret_ac acmag = 1
 ac lin 1 77g 77g
-let y_arm = i(vret_probe)/v(ret)
-let c_arm_off_ff = imag(y_arm)/(2*pi*77e9)*1e15
-let r_arm_off_ohm = 1/real(y_arm)
-echo "arm_off_c_ff = $&c_arm_off_ff"
-echo "arm_off_r_ohm = $&r_arm_off_ohm"
-alter iret_ac acmag = 0
+let arm_off = i(v_arm)/v(RF_RET)
+let arm_off_c_ff = imag(arm_off)/(2*pi*77e9)*1e15
+echo "arm_off_c_ff = $&arm_off_c_ff"
+alter i_ret_ac acmag = 0
 
-alter idet_tone acmag = 1
-alter iref_ac acmag = 1
-ac lin 1 1g 1g
-let c_det_off_ff = imag(i(vdet_probe)/v(det))/(2*pi*1e9)*1e15
-let c_ref_off_ff = imag(i(vref_probe)/v(ref))/(2*pi*1e9)*1e15
-echo "det_off_c_ff = $&c_det_off_ff"
-echo "ref_off_c_ff = $&c_ref_off_ff"
-let z_det_off = mag(v(det))
-set z_det_off = "$&z_det_off"
-alter idet_tone acmag = 0
-alter iref_ac acmag = 0
+alter @v_en_b[pwl] = [ 0 $logic_level 1u $logic_level ]
+save v(DET) v(REF) v(RF_E) v(x_core.xdet.base)
+tran 1p 10n 0 1p
+let rf_diff = v(REF) - v(DET)
+meas tran rf_zero avg rf_diff from=0.2n to=1n
+meas tran rf_on   avg rf_diff from=7n   to=10n
+let junction = v(RF_E) - v(x_core.xdet.base)
+let omega = 2*pi*77e9
+let junction_s = junction*sin(omega*time)
+let junction_c = junction*cos(omega*time)
+meas tran rf_js integ junction_s from=9n to=10n
+meas tran rf_jc integ junction_c from=9n to=10n
+let junction_77g_mv = 2/1e-9*sqrt(rf_js^2 + rf_jc^2)*1e3
+echo "rf_zero_v = $&rf_zero"
+echo "rf_on_v = $&rf_on"
+echo "junction_77g_mv = $&junction_77g_mv"
+set junction_77g = "$&junction_77g_mv"
+destroy all
 
-* test-mode source resistance and small-signal drive
-alter vdrive dc = 0
+* ----------------------------------------------------------------------------
+* Test mode: operating point and source impedance at 1 GHz
+* ----------------------------------------------------------------------------
+alter @v_env[pwl] = [ 0 0 1u 0 ]
+alter v_en_b dc = 0
+save all
 op
-alter iret_ac acmag = 1
+let test_on_ma = i(vtest_vcc)*1e3
+let stage_vbc_mv = (v(x_test.base) - v(x_test.collector))*1e3
+let collector_drop_mv = (v(vcc_test) - v(x_test.collector))*1e3
+echo "test_on_ma = $&test_on_ma"
+echo "stage_vbc_mv = $&stage_vbc_mv"
+echo "collector_drop_mv = $&collector_drop_mv"
+
+alter i_ret_ac acmag = 1
 ac lin 1 1g 1g
-let y_source = (i(vret_probe) + i(vrdc_probe))/v(ret)
-let z_source = 1/y_source
-let r_source_ohm = real(z_source)
-let x_source_ohm = imag(z_source)
-let z_source_mag_ohm = mag(z_source)
-echo "source_r_ohm = $&r_source_ohm"
-echo "source_x_ohm = $&x_source_ohm"
-echo "source_mag_ohm = $&z_source_mag_ohm"
-alter iret_ac acmag = 0
+let source = v(RF_RET)/(1 + i(v_coil))
+let source_r_ohm = real(source)
+let source_mag_ohm = mag(source)
+let arm = v(RF_RET)/i(v_arm)
+let arm_mag_ohm = mag(arm)
+echo "source_r_ohm = $&source_r_ohm"
+echo "source_mag_ohm = $&source_mag_ohm"
+echo "arm_mag_ohm = $&arm_mag_ohm"
+alter i_ret_ac acmag = 0
+destroy all
 
-alter idet_tone acmag = 1
-ac lin 1 1g 1g
-let z_det_on = mag(v(det))
-let ripple_drop_ac_db = 20*log10($z_det_off/z_det_on)
-echo "ripple_drop_ac_db = $&ripple_drop_ac_db"
-alter idet_tone acmag = 0
-
-alter vtone acmag = 1
-ac lin 1 1g 1g
-let drive_gain = mag(v(ret)/v(tone))
-let base_gain = mag(v(xdut.base)/v(tone))
-let emitter_gain = mag(v(xdut.emitter)/v(tone))
-echo "drive_gain = $&drive_gain"
-echo "base_gain = $&base_gain"
-echo "emitter_gain = $&emitter_gain"
-alter vtone acmag = 0
-
-* transient with the tone from 30 ns and the enable edge at 50 ns
-* the initial point of the transient takes the source's dc value
-alter vdrive dc = $logic_level
-tran 10p 130n 0 10p
-
-let en_low = 0.1*v(vdig)[0]
-let en_half = 0.5*v(vdig)[0]
-let en_high = 0.9*v(vdig)[0]
-meas tran t_enable when v(test_en)=$&en_half rise=1
-meas tran en_rise trig v(test_en) val=$&en_low rise=1 targ v(test_en) val=$&en_high rise=1
-let en_rise_ns = en_rise*1e9
-meas tran i_off_avg avg i(vvcc_probe) from=10n to=30n
-meas tran i_on_avg avg i(vvcc_probe) from=110n to=130n
-let supply_off_ua = i_off_avg*1e6
-let supply_on_ma = i_on_avg*1e3
-meas tran i_on_min min i(vvcc_probe) from=110n to=130n
-let supply_min_on_ma = i_on_min*1e3
-
+* ----------------------------------------------------------------------------
+* Test mode: enable and tone sequence
+* ----------------------------------------------------------------------------
+* The transient's initial point takes the enable source's dc value.
+alter v_en_b dc = $logic_level
+alter @v_en_b[pwl] = [ 0 $logic_level 5n $logic_level 5.1n 0 ]
+save v(DET) v(REF) v(RF_E) v(x_core.xdet.base)
+tran 10p 355n 0 10p
+let test_diff = v(REF) - v(DET)
+wrdata drive.dat test_diff
+let junction = v(RF_E) - v(x_core.xdet.base)
 let omega = 2*pi*1e9
-let ret_sin = v(ret)*sin(omega*time)
-let ret_cos = v(ret)*cos(omega*time)
-let jun_sin = i(vjunction)*65*sin(omega*time)
-let jun_cos = i(vjunction)*65*cos(omega*time)
-let det_sin = v(det)*sin(omega*time)
-let det_cos = v(det)*cos(omega*time)
+let junction_s = junction*sin(omega*time)
+let junction_c = junction*cos(omega*time)
+meas tran test_js integ junction_s from=345n to=355n
+meas tran test_jc integ junction_c from=345n to=355n
+let junction_1g_mv = 2/10e-9*sqrt(test_js^2 + test_jc^2)*1e3
+let junction_ratio_db = 20*log10(junction_1g_mv/$junction_77g)
+echo "junction_1g_mv = $&junction_1g_mv"
+echo "junction_ratio_db = $&junction_ratio_db"
+destroy all
 
-meas tran ret_s_on integ ret_sin from=110n to=130n
-meas tran ret_c_on integ ret_cos from=110n to=130n
-meas tran ret_s_off integ ret_sin from=40n to=50n
-meas tran ret_c_off integ ret_cos from=40n to=50n
-meas tran jun_s_on integ jun_sin from=110n to=130n
-meas tran jun_c_on integ jun_cos from=110n to=130n
-meas tran det_s_on integ det_sin from=110n to=130n
-meas tran det_c_on integ det_cos from=110n to=130n
-meas tran det_s_off integ det_sin from=10n to=30n
-meas tran det_c_off integ det_cos from=10n to=30n
-
-let ret_tone_mv = 2/20e-9*sqrt(ret_s_on^2 + ret_c_on^2)*1e3
-let ret_leak_mv = 2/10e-9*sqrt(ret_s_off^2 + ret_c_off^2)*1e3
-let junction_tone_mv = 2/20e-9*sqrt(jun_s_on^2 + jun_c_on^2)*1e3
-let det_ripple_on_mv = 2/20e-9*sqrt(det_s_on^2 + det_c_on^2)*1e3
-let det_ripple_off_mv = 2/20e-9*sqrt(det_s_off^2 + det_c_off^2)*1e3
-let ripple_drop_db = 20*log10(det_ripple_off_mv/det_ripple_on_mv)
-
-meas tran det_dc_off avg v(det) from=10n to=30n
-meas tran det_dc_on avg v(det) from=110n to=130n
-meas tran ref_dc_off avg v(ref) from=10n to=30n
-meas tran ref_dc_on avg v(ref) from=110n to=130n
-meas tran emitter_min min v(xdut.emitter) from=110n to=130n
-meas tran emitter_max_off max v(xdut.emitter) from=0n to=50n
-meas tran enable_start find v(test_en) at=1n
-
-echo "supply_off_ua = $&supply_off_ua"
-echo "supply_on_ma = $&supply_on_ma"
-echo "supply_min_on_ma = $&supply_min_on_ma"
-echo "ret_tone_mv = $&ret_tone_mv"
-echo "junction_tone_mv = $&junction_tone_mv"
-echo "ret_leak_off_mv = $&ret_leak_mv"
-echo "det_ripple_off_mv = $&det_ripple_off_mv"
-echo "det_ripple_on_mv = $&det_ripple_on_mv"
-echo "ripple_drop_db = $&ripple_drop_db"
-let det_shift_mv = (det_dc_on - det_dc_off)*1e3
-let ref_shift_mv = (ref_dc_on - ref_dc_off)*1e3
-echo "det_shift_mv = $&det_shift_mv"
-echo "ref_shift_mv = $&ref_shift_mv"
-echo "emitter_min_on_v = $&emitter_min"
-echo "emitter_max_off_v = $&emitter_max_off"
-echo "enable_start_v = $&enable_start"
-echo "enable_rise_ns = $&en_rise_ns"
-
-* settling: last 1 ns cycle whose RF_RET amplitude or mean is off the
-* final value by more than 2 % of the final amplitude
-meas tran ret_mean_final avg v(ret) from=110n to=130n
-set enable_time = "$&t_enable"
-set final_amplitude = "$&ret_tone_mv"
-set final_mean = "$&ret_mean_final"
-linearize v(ret)
-let omega = 2*pi*1e9
-let cycle_sin = v(ret)*sin(omega*time)
-let cycle_cos = v(ret)*cos(omega*time)
-let step = time[1] - time[0]
-let per_cycle = floor(1e-9/step + 0.5)
-let first = floor(($enable_time - time[0])/step + 0.5)
-let settle_limit = 0.02*$final_amplitude*1e-3
-let cycle = 0
-let last_bad = -1
-while cycle < 60
-  let lo = first + cycle*per_cycle
-  let hi = lo + per_cycle - 1
-  let cycle_amp = 2*sqrt(mean(cycle_sin[$&lo,$&hi])^2 + mean(cycle_cos[$&lo,$&hi])^2)
-  let cycle_mean = mean(v(ret)[$&lo,$&hi])
-  if abs(cycle_amp - $final_amplitude*1e-3) > settle_limit
-    let last_bad = cycle
-  end
-  if abs(cycle_mean - $final_mean) > settle_limit
-    let last_bad = cycle
-  end
-  let cycle = cycle + 1
-end
-let settle_ns = last_bad + 1
-echo "settle_ns = $&settle_ns"
+* ----------------------------------------------------------------------------
+* Long tail after TEST_EN rises, without the tone
+* ----------------------------------------------------------------------------
+* A slow pole anywhere in the wake-up would leave the zero drifting after
+* the 100 ns that the tone runs read. With no tone a 5 us run is cheap, so
+* it shows the zero's drift from 100 ns to 5 us.
+alter @v_tone_a[sin] = [ 0 0 1g 0 ]
+alter @v_tone_b[sin] = [ 0 0 1g 0 ]
+alter @v_tone_c[sin] = [ 0 0 1g 0 ]
+save v(DET) v(REF)
+tran 1n 5u 0 2n
+let tail_diff = v(REF) - v(DET)
+meas tran zero_early avg tail_diff from=90n to=100n
+meas tran zero_late  avg tail_diff from=4.99u to=5u
+let enable_tail_mv = (zero_late - zero_early)*1e3
+echo "enable_tail_mv = $&enable_tail_mv"
 .endc
 
 .end

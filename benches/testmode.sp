@@ -21,9 +21,9 @@ vcc        VCC     0       {vdd}
 *   -15 dBm burst          1 ns     rf_on from 7 ns to 10 ns   (first run)
 *   tone on, path off      0
 *   TEST_EN rises          5 ns     level before the tone stops
-*   tone stops             105 ns   test-mode zero before the tone restarts
-*   tone restarts          190 ns   test level from 265 ns to 275 ns
-*   end                    275 ns
+*   tone stops             115 ns   test-mode zero before the tone restarts
+*   tone restarts          205 ns   test level from 285 ns to 295 ns
+*   end                    295 ns
 *
 * The post script reads each level in the 10 ns before the next event and
 * times how long the output takes to stay within 1 % of the test step of
@@ -38,8 +38,8 @@ v_en_b     EN_B    0       pwl(0 {vdig} 5n {vdig} 5.1n 0)
 
 * -15 dBm available from the tester's 50 Ohm, 0.1125 V open circuit
 v_tone_a   TONE    TONE_B  sin(0 0.1125 1g 0)
-v_tone_b   TONE_B  TONE_C  sin(0 -0.1125 1g 105n)
-v_tone_c   TONE_C  0       sin(0 0.1125 1g 190n)
+v_tone_b   TONE_B  TONE_C  sin(0 -0.1125 1g 115n)
+v_tone_c   TONE_C  0       sin(0 0.1125 1g 205n)
 
 .control
 set num_threads=1
@@ -68,7 +68,7 @@ destroy all
 alter @v_env[pwl] = [ 0 0 1u 0 ]
 alter @v_en_b[pwl] = [ 0 $logic_level 5n $logic_level 5.1n 0 ]
 save v(OUT)
-tran 10p 275n 0 10p
+tran 10p 295n 0 10p
 wrdata testmode.dat v(OUT)
 .endc
 

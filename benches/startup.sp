@@ -17,15 +17,16 @@ v_env      ENV     0       0
 
 .control
 set num_threads=1
-save v(OUT) i(v.x_dut.xcore.xbias.vcore_probe) v(x_dut.xcore.vb)
+save v(OUT) v(x_dut.xcore.xbias_nemit) v(R1_COPY) v(x_dut.xcore.vb)
 tran 10n 31u
 
 * Core current 10 us after the ramp, output level once the servo and the
 * filtered tail gates have settled
-meas tran core   find i(v.x_dut.xcore.xbias.vcore_probe) at=11u
+meas tran r1_v   find v(x_dut.xcore.xbias_nemit)          at=11u
+meas tran copy_v find v(R1_COPY)                          at=11u
 meas tran zero   find v(OUT)                              at=31u
 meas tran bias   find v(x_dut.xcore.vb)                   at=31u
-let core_ua = core*1e6
+let core_ua = 20*r1_v/copy_v
 echo "core_ua = $&core_ua"
 echo "zero_level_v = $&zero"
 echo "vb_v = $&bias"

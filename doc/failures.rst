@@ -292,3 +292,64 @@ committed s11.sp still reads the probe that the drawn core no longer has.
    The squarer, zero-TC and VB replica loops lie inside the core, and with
    their probe sources gone the extracted netlist holds no element at which a
    Tian probe can be inserted. The stability bench no longer probes them.
+
+10. Test drive
+==============
+
+Entries 10.1 to 10.7 come from the block decks under benches/blocks/
+(brim_test_drive.sp and brim_test_ramp.sp, on the schematic core with the
+subtractor's input dividers as its load) and from hand-run copies of the
+same decks, before the drawn core and the second subtractor were merged.
+
+10.1 Test follower unable to carry the carrier's swing
+   A follower into RT (370 Ohm, against the 200 Ohm RDC) needs about 0.6 V
+   peak to peak at its emitter to bring the junction to the carrier's
+   swing, and one VBE, that swing and the sink's headroom do not fit in
+   1.43 V at -40 C. The follower was dropped. The gain stage is a
+   degenerated npn13G2 whose collector resistor is RT itself, so the stage
+   is a Norton source of open-circuit gain RT/(RE + re), and its collector
+   swings only about as far as RF_RET does.
+
+10.2 Stage current too large for RT's drop
+   The 1.4 mA peak of drive current needs more than 2 mA of standing
+   current, which would drop 0.8 V across RT and saturate the stage at
+   1.43 V. A thick-oxide PMOS source supplies about half of it, so the
+   collector sits 0.3 to 0.6 V below VCC.
+
+10.3 Mirror copy at half its current
+   The enable switch sat in the source of the thick-oxide copy of ITEST and
+   took 40 mV of its VGS near threshold, so the stage ran at 0.8 mA. The
+   switch moved into the copy's drain. Made wide, it also keeps the copy
+   saturated at 125 C, where a narrow one left the stage current 17 % short
+   of PTAT and the test ratio 1 dB low.
+
+10.4 Arm impedance of 219 Ohm instead of 370
+   The series switch's 0.25 pF of gate capacitance to TEST_EN and the PMOS
+   source's gate, which its drain swing moved through Cgd, both loaded the
+   arm. The switch gate is now fed through 20 kOhm so that it rides on the
+   channel, and the PMOS gate line has a 1 pF bypass to VCC, for 278 Ohm at
+   typical. The rest is the PMOS source's drain capacitance and output
+   resistance.
+
+10.5 Test path woke 50 ns after TEST_EN
+   The 2 pF input capacitor charged from an 86 uA reference through 5 kOhm,
+   and a 2 pF gate bypass from the 100 uA copy. A 200 uA reference, a
+   1.5 pF input capacitor, 3 kOhm and a 1 pF bypass cut the settling from
+   TEST_EN rising from 119 ns to 63 ns at typical.
+
+10.6 Mission-mode envelope slowed by the filter capacitors
+   With 2 x 20 pF on each collector, the bottom plates' parasitic and the
+   open switches loaded DET and REF through the large plates, and the 10-90
+   rise of DET-REF for a -15 dBm burst went from 0.94 ns without the test
+   block to 1.25 ns. The plates went back to 2 x 15 pF with their switch
+   gates fed through 20 kOhm, for 1.16 ns, at the cost of a 1 GHz ripple of
+   13 % of the test step between DET and REF (5 % at OUT through the second
+   subtractor). The remaining 0.2 ns is an open cost to the rise row.
+
+10.7 Test-ratio spread of 2.2 dB between DET and REF
+   Over the three corners and -40, 27 and 125 C the ratio between DET and
+   REF runs from -1.54 dB (slow_cold, 125 C) to +0.63 dB (fast_hot, 125 C),
+   against 0.13 dB over temperature at typical. The drive is 0.8 dB weaker
+   at slow_cold: the thick-oxide mirrors leave the stage current 10 % below
+   its PTAT share there, which raises re against RE, and the capacitors at
+   RF_RET are 10 % larger. The goal stays open.

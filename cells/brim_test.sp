@@ -43,7 +43,7 @@ xm_pdiode     pgate     pgate     VCC  VCC  sg13_hv_pmos  w=40u  l=0.5u   ng=8
 xm_pref       bias_ref  pgate     VCC  VCC  sg13_hv_pmos  w=40u  l=0.5u   ng=8
 +             as=7.5p   ad=6p     ps=14.8u pd=2.4u                $ 200 uA into the bias diode
 xm_psource    collector pgate     VCC  VCC  sg13_hv_pmos  w=300u l=0.5u   ng=60
-+             as=46.5p  ad=45p    ps=28.6u pd=18u                 $ 1.2 mA, most of the stage current
++             as=46.5p  ad=45p    ps=28.6u pd=18u                 $ 1.3 mA, about half the stage current
 xm_pull_up    pgate     enable    VCC  VCC  sg13_hv_pmos  w=2u   l=0.45u  ng=1
 +             as=0.6p   ad=0.6p   ps=2.6u  pd=2.6u                  $ holds the mirror off in mission mode
 xc_pgate      pgate     VCC            cap_cmim  w=25.8u  l=25.8u  $ 1 pF holds the source's gate against its drain swing
@@ -71,9 +71,9 @@ cw_bias       bias_ref  GND   5f                                 $ estimated wir
 * tracks RE over temperature and the res corner.
 
 xc_in         base      TEST_IN        cap_cmim  w=31.6u  l=31.6u  $ 1.5 pF, 106 Ohm at 1 GHz against about 1.2 kOhm
-xq_gain       collector base  emitter  GND  npn13G2  Nx=8        $ 2.2 mA, 0.28 mA a unit
+xq_gain       collector base  emitter  GND  npn13G2  Nx=8        $ 2.4 mA at 27 C, 0.3 mA a unit
 xr_emitter    emitter   GND       GND  rppd  w=6u    l=1.02u      $ RE about 56 Ohm
-xr_load       VCC       collector GND  rppd  w=4u    l=5.89u      $ RT about 400 Ohm, carries 1 mA
+xr_load       VCC       collector GND  rppd  w=4u    l=5.89u      $ RT about 400 Ohm, carries about 1.1 mA
 cw_in         TEST_IN   GND   10f                                $ estimated wire load
 cp_in         base      GND   8f                                 $ estimated bottom-plate parasitic of xc_in
 cw_base       base      GND   5f                                 $ estimated wire load

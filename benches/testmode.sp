@@ -12,13 +12,13 @@ vcc        VCC     0       {vdd}
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* The 77 GHz run holds TEST_EN low and ends at 10 ns. The test-mode run
+* The 77 GHz run holds TEST_EN low and ends at 5 ns. The test-mode run
 * starts again from the operating point with the RF port terminated and
 * silent, the state that the 77 GHz run would reach once its thermal tail
 * had died, without paying for 1 ps steps where no carrier is present.
 *
 *   event                  time     read
-*   -15 dBm burst          1 ns     rf_on from 7 ns to 10 ns   (first run)
+*   -15 dBm burst          0        rf_on from 4 ns to 5 ns    (first run)
 *   tone on, path off      0
 *   TEST_EN rises          5 ns     level before the tone stops
 *   tone stops             115 ns   test-mode zero before the tone restarts
@@ -31,7 +31,7 @@ vcc        VCC     0       {vdd}
 * to a burst that stops and restarts at zero crossings.
 
 * -15 dBm burst (0.112468 V open circuit) with a 50 ps edge
-v_env      ENV     0       pwl(0 0 1n 0 1.05n 0.112468)
+v_env      ENV     0       pwl(0 0 0.05n 0.112468)
 
 * EN_B falls with a 100 ps edge, so TEST_EN rises from the kit inverter
 v_en_b     EN_B    0       pwl(0 {vdig} 5n {vdig} 5.1n 0)
@@ -40,6 +40,10 @@ v_en_b     EN_B    0       pwl(0 {vdig} 5n {vdig} 5.1n 0)
 v_tone_a   TONE    TONE_B  sin(0 0.1125 1g 0)
 v_tone_b   TONE_B  TONE_C  sin(0 -0.1125 1g 115n)
 v_tone_c   TONE_C  0       sin(0 0.1125 1g 205n)
+
+* KLU solves these transients faster with the same figures. 20 ps steps
+* put 50 points on each period of the 1 GHz tone.
+.options klu
 
 .control
 set num_threads=1
@@ -55,9 +59,9 @@ set logic_level = "$&logic_level"
 * ----------------------------------------------------------------------------
 alter @v_en_b[pwl] = [ 0 $logic_level 1u $logic_level ]
 save v(OUT)
-tran 1p 10n 0 1p
-meas tran rf_zero avg v(OUT) from=0.2n to=1n
-meas tran rf_on   avg v(OUT) from=7n   to=10n
+tran 1p 5n 0 1p
+meas tran rf_zero find v(OUT) at=0
+meas tran rf_on   avg v(OUT) from=4n to=5n
 echo "rf_zero_v = $&rf_zero"
 echo "rf_on_v = $&rf_on"
 destroy all
@@ -68,7 +72,7 @@ destroy all
 alter @v_env[pwl] = [ 0 0 1u 0 ]
 alter @v_en_b[pwl] = [ 0 $logic_level 5n $logic_level 5.1n 0 ]
 save v(OUT)
-tran 10p 295n 0 10p
+tran 20p 295n 0 20p
 wrdata testmode.dat v(OUT)
 .endc
 

@@ -112,7 +112,7 @@ xrzt     vres GND GND rppd w=0.5u l=212.3u
 * Miller compensation with a nulling resistor
 * xmztf runs at only 7 uA, so without the resistor the Miller zero falls at
 * 16 MHz in the right half plane and leaves no phase margin.
-xczt     pzt   nztc cap_cmim w=26u l=26u
+xczt     pzt   nztc cap_cmim w=34u l=34u
 xrztc    nztc  vres GND rppd w=1u l=76u
 
 * PTAT share of ISERVO

@@ -240,6 +240,33 @@ all on the schematic.
    added capacitance that detuned the compensation and raised the
    input-referred noise by 7 %. The 4 um legs stay.
 
+8.12 Divider compensation 4.8 % low above 10 MHz
+   The pair's input capacitance of about 0.14 pF sat on the bottom leg's
+   side, so the divider's ratio fell from 0.760 at DC to 0.724 above 20 MHz,
+   and every transient bench read the step low until an 18 ns tail settled.
+   The bottom capacitor went from 0.60 to 0.47 pF (sub_dc, AC), for a flat
+   ratio at 27 C.
+
+8.13 Drift of 2.1 dB in three fast_hot samples
+   In the whole sign-off with 12 samples a corner, three fast_hot samples at
+   -40 C and 1.58 V read 1.6 to 2.1 dB, with their zero level 40 to 53 mV
+   high. The bias currents' own mismatch moves the no-bleed drop by several
+   percent, and the servo left its range there. A fixed sink of 35 uA under
+   the pair's load and under its replica's, through a thick-oxide cascode,
+   adds drop without adding gain; the bleed then carries 54 uA at that
+   point, and the worst fast_hot sample reads 0.58 dB (drift bench, 12
+   samples).
+
+8.14 CPU time of the whole sign-off
+   The whole sign-off of the first landing of this step took 158
+   CPU-minutes for brim.toml alone. The drift bench now reads -15 dBm
+   2.5 ns after its edge, starting from the operating point; single runs at
+   typical read -0.28 and +0.62 dB with the reading 3.5 ns after the edge,
+   and -0.31 and +0.61 dB with it 2.5 ns after. The transfer staircase has
+   4 ns levels, the function and noise benches
+   read their bursts earlier, testmode's 77 GHz run is 5 ns and its test-mode
+   run uses 20 ps steps, and the transient benches use KLU.
+
 9. Layout
 =========
 
@@ -291,7 +318,28 @@ committed s11.sp still reads the probe that the drawn core no longer has.
 9.7 Bias loops cannot be broken on the extracted core
    The squarer, zero-TC and VB replica loops lie inside the core, and with
    their probe sources gone the extracted netlist holds no element at which a
-   Tian probe can be inserted. The stability bench no longer probes them.
+   Tian probe can be inserted. The stability bench became a command
+   (tools/stability_bench.py) that moves each loop's MOS gates, and the
+   zero-TC loop's Miller capacitor, to a net of their own in a copy of the
+   extracted netlist and joins them again through the Tian probe, where the
+   schematic's probe broke the loop. The four loops read 58 to 65 degrees at
+   typical.
+
+9.8 Zero-TC loop at 397 degrees
+   The first loop break left the zero-TC loop's Miller capacitor on the
+   driving side, which broke the capacitor's own local loop instead, and the
+   margin read as 397 degrees. The capacitor now moves with the gates, as the
+   schematic's probe placed it, for 58 degrees.
+
+9.9 Stability command failed in a clean clone
+   The command put its probe runs ahead of the first ".endc" in the deck,
+   which a comment held. It now looks for the one line that is ".endc".
+
+9.10 Input match of -10.1 dB at slow_cold on the extracted core
+   The drawn emitter wiring and the cells' Nx=1 instances moved the match
+   from the schematic's -18 dB. The input network's coil went from 110 to
+   95 pH and its series capacitor from 58 to 64 fF, for -16.4 dB at
+   slow_cold, -18.2 dB at typical and -19.9 dB at fast_hot.
 
 10. Test drive
 ==============

@@ -62,11 +62,15 @@ xr_ep_r    ER    EM_R  GND   rppd     w=8u    l=1u
 xr_eh_r    EM_R  TAIL  GND   rhigh    w=16u   l=3u
 
 * Pair loads
-* 2.15 kOhm gives a pair gain of 2.7 and 0.86 V of standing drop from the
+* 2.2 kOhm gives a pair gain of 2.8 and 0.88 V of standing drop from the
 * 27 C tail before any bleed. The reference side's 0.93 kOhm brings its VCE
 * toward the detector side's and keeps its forward VBC below 0.3 V at
 * -5 dBm.
 xr_load    VCC   PC    GND   rppd     w=4u    l=33.65u
+* A fixed 35 uA sink adds standing drop without gain, which keeps the servo
+* in range at -40 C and 1.58 V over the bias currents' mismatch. A
+* thick-oxide cascode with its gate on VCC keeps the sink's drain below
+* 1.1 V while the load's node swings to VCC.
 xm_sink    PC_S  TAIL_G GND GND sg13_lv_nmos w=20u l=2u ng=2
 + as=3.4p  ad=3.4p  ps=24u  pd=24u
 xm_sink_c  PC    VCC   PC_S GND sg13_hv_nmos w=8u l=0.5u ng=2
@@ -147,6 +151,7 @@ xr_ep_x    EX    EM_X  GND   rppd     w=8u    l=1u
 xr_eh_x    EM_X  TAIL_X GND  rhigh    w=16u   l=3u
 
 xr_load_x  VCC   PC_X  GND   rppd     w=4u    l=33.65u
+* the replica's copy of the sink
 xm_sink_x  PX_S  TAIL_G GND GND sg13_lv_nmos w=20u l=2u ng=2
 + as=3.4p  ad=3.4p  ps=24u  pd=24u
 xm_sink_xc PC_X  VCC   PX_S GND sg13_hv_nmos w=8u l=0.5u ng=2

@@ -185,8 +185,9 @@ runs named in doc/failures.rst and the README.
        no-bleed drop is too small at -40 C and 1.58 V.
      - Blocks drift
      - 336 Ohm of degeneration a side (ITAIL times RE of 0.27 V) and a
-       2.15 kOhm load give 0.86 V of no-bleed drop at 27 C. The tail's law
-       (section 4 of the change note) keeps 0.70 V at -40 C.
+       2.2 kOhm load give 0.88 V of no-bleed drop at 27 C, and a fixed sink
+       adds 75 mV. The tail's law (section 4 of the change note) keeps the
+       drop within the servo's range at -40 C.
      - project row zero_level at both supply ends and both temperature ends.
    * - DR15
      - The first circuit's CI took 194 CPU-minutes.
@@ -255,10 +256,11 @@ and what was done.
      - Blocks zero_level, costs drift
      - The tail took a blend of IPTAT and IPTAT2 that raises it by 5 % at
        -40 C, and the follower became four Nx=1 instances, whose higher VBE
-       lowers the drop needed. The bleed is now off only in the last 4 to
-       5 mV of the 0.10 V level at -40 C and 1.58 V (sub_dc, schematic,
-       tt and ff). Open to that extent.
-     - project row zero_level; sub_dc at -40 C and 1.58 V.
+       lowers the drop needed. The whole sign-off then showed three
+       fast_hot samples out of range at -40 C (failure log 8.13), so a fixed
+       35 uA sink under the load and under the replica's adds drop without
+       gain; the bleed carries 54 uA at -40 C and 1.58 V at fast_hot.
+     - project row zero_level; drift row with 12 samples at each corner.
    * - C2
      - At 125 C and 1.43 V the -5 dBm output needs the pair's collector at
        1.37 V, which leaves the bleed 0.06 V, under its saturation voltage.

@@ -95,7 +95,7 @@ their VCE toward the detector side's and keeps their forward VBC below
 ===========
 
 The emitter resistor is about 12 % rppd and 88 % rhigh (336 Ohm at 27 C),
-against a 2.15 kOhm rppd load. rhigh's process spread (about 0.75 at bcs and
+against a 2.2 kOhm rppd load. rhigh's process spread (about 0.75 at bcs and
 1.25 at wcs) raises the gain at fast_hot and lowers it at slow_cold, which
 gives the ratio that section 2 asks for. Its temperature coefficient tilts
 the gain upward with temperature, which the drift row pays for.
@@ -109,13 +109,15 @@ times the subtractor's incremental gain ratio.
 =============  ======  ============  =============  ==========
 Condition      Gain    -30 dBm out   top ratio      zero level
 =============  ======  ============  =============  ==========
-tt, 27 C       2.10    3.51 mV       1.49           0.101 V
-slow_cold      1.87    3.49 mV       1.49           0.100 V
-fast_hot       2.37    3.39 mV       1.41           0.103 V
+tt, 27 C       2.12    3.55 mV       1.38           0.099 V
+slow_cold      1.88    3.52 mV       1.37           0.099 V
+fast_hot       2.38    3.40 mV       1.35           0.100 V
 =============  ======  ============  =============  ==========
 
 The -15 dBm output at typical moves by -0.3 dB at -40 C and +0.5 dB at
-125 C of equivalent input from the gain law alone. The divider's detuned
+125 C of equivalent input from the gain law alone. The estimate of the top
+slope ratio from the DC curve runs 0.03 to 0.1 below the transfer bench's
+figure, which reads transient levels. The divider's detuned
 compensation adds about -0.1 and +0.2 dB at the drift bench's reading time.
 
 6. Zero-level path
@@ -129,6 +131,12 @@ into the zero level, since its collector current is set by its tail. A
 servo on the pair's collector common mode was considered and dropped,
 because the reference side's collector falls by the output swing (0.4 to
 0.5 V at -5 dBm) and the pair would saturate at fast_hot.
+
+A fixed sink of 35 uA at 27 C (two tail fingers, through a thick-oxide
+cascode) under the pair's load and under the replica's adds 75 mV of
+standing drop without adding gain. It keeps the servo in range at -40 C and
+1.58 V, where the bias currents' own mismatch otherwise took three of the
+fast_hot samples out of range in the whole sign-off.
 
 The servo's control device is a copy of the amplifier's mirror diode, and
 both are wide enough (32 um by 4 um) to keep the amplifier's PMOS inputs in

@@ -91,7 +91,8 @@ define record
 	  echo "benches $(2), corners $(3), extracted core) and tools/results_table.py."; \
 	  echo; \
 	  $(PYTHON) tools/results_table.py build/records/$(1)/values.csv $(LIMITS) \
-	    --corners $(shell echo $(3) | tr ' ' ','); } > doc/$(1).md
+	    --corners $(shell echo $(3) | tr ' ' ',') \
+	    --source "extracted core, other blocks schematic"; } > doc/$(1).md
 endef
 
 crossings: layout

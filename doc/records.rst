@@ -15,7 +15,8 @@ The specification's ranges allow process, supply, temperature and passives
 to meet in ways that the three corners do not cover. `make crossings` runs
 each block's shortest bench (s11 and startup for the core, sub_dc and
 stability for the subtractor, function for the whole circuit) at the four
-corners below. The result is doc/crossings.md.
+corners below, and the sub_dc rows of benches/design.toml hold the pair's
+headroom there. The result is doc/crossings.md.
 
 =====================  =======  ======  ======  ===========  ===========
 Corner                 Process  Supply  Temp.   Resistors,   HBT
@@ -27,6 +28,15 @@ fast_passive_slow      ff       1.58 V  125 C   wcs          bcs
 slow_passive_fast      ss       1.43 V  -40 C   bcs          wcs
 =====================  =======  ======  ======  ===========  ===========
 
+Every row holds at the four crossings except the pair's forward VBC at
+fast_passive_slow, 318 mV against the 300 mV design rule, where the
+divider's rhigh leg at wcs raises the base while the follower's VBE is
+lowest. The pair's tail keeps 69 mV at slow_passive_fast, where the same
+leg at bcs lowers the base. The stability row at fast_hot_low read 43
+degrees in the first crossing run, in the zero-TC loop, and its Miller
+capacitor went from 26 to 34 um for the 51 degrees in the record. The VBC
+case stands in signoff/pending.
+
 2. Fast supply ramp
 ===================
 
@@ -35,7 +45,8 @@ slow_cold, fast_hot and the two supply crossings. It prints the PTAT core
 current 10 us later and the largest gate drive that the ramp puts on the
 thin-oxide PMOS whose gates sit near VCC in operation (the PTAT core's and
 the squarer's mirrors, the subtractor's bleed). The result is
-doc/ramp.md.
+doc/ramp.md. The core starts at every corner, and no thin-oxide PMOS of
+those sees more than 0.94 V during the ramp.
 
 3. Drift sweep
 ==============
@@ -57,5 +68,8 @@ the first circuit and are decided here against the kit's own limits of
   is under the kit's 1.6 V even if the state were held, and the start-up
   circuit leaves it within the ramp. They stay thin-oxide. The fast-ramp
   record gives the largest gate drive that a 10 ns ramp leaves on them.
-- The test path's switches are decided in its own section of the failure
-  log.
+- The test path's thin-oxide filter and arm switches saw up to 1.48 V
+  with a 10 ns ramp in the first circuit. Their bottom plates now carry npn
+  clamps, and the test path's ramp bench (test_ramp in
+  benches/design.toml, schematic test path, run at fast_hot only) reads at
+  most 0.81 V on any thin-oxide device. They stay thin-oxide.

@@ -129,3 +129,30 @@ def test_corner_outside_the_named_ones_fails(tmp_path):
     table = write(tmp_path, "values.csv", HEADER + "rise,tt,1.2,ns,schematic\n")
     with pytest.raises(rt.TableError):
         rt.read_values(table, ("fast_hot_low",))
+
+
+def test_row_held_to_other_corners_is_left_out(tmp_path):
+    limits = write(tmp_path, "limits.toml", LIMITS + '''
+[[spec]]
+name = "rise_tt"
+figure = "step.rise_ns"
+max = 2.0
+corners = ["tt"]
+''')
+    corners = ("fast_hot_low",)
+    table = write(tmp_path, "values.csv", HEADER
+                  + "rise,fast_hot_low,1.4,ns,schematic\n"
+                  + "rise_tt,fast_hot_low,1.4,ns,schematic\n")
+    text = rt.table(rt.read_rows([limits]), rt.read_values(table, corners),
+                    corners)
+    assert "| rise | <= 2 ns | 1.4 | schematic |" in text
+    assert "rise_tt" not in text
+
+
+def test_source_replaces_the_run_labels_only_where_run(tmp_path):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    table = write(tmp_path, "values.csv", HEADER + "rise,tt,1.2,ns,schematic\n")
+    text = rt.table(rt.read_rows([limits]), rt.read_values(table),
+                    label="extracted core")
+    assert "| rise | <= 2 ns | 1.2 | not run | not run | extracted core |" in text
+    assert "| slope | >= 0.7 | not run | not run | not run | none |" in text

@@ -82,12 +82,15 @@ def limit_text(row):
     return f"<= {row['max']:g}{unit}"
 
 
-def table(rows, values, corners=CORNERS):
+def table(rows, values, corners=CORNERS, label=None):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |",
              "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        if not any((row["name"], corner) in values for corner in corners):
-            if corners != CORNERS:
+        if corners != CORNERS:
+            named = row.get("corners")
+            if named and not set(named) & set(corners):
+                continue
+            if not any((row["name"], corner) in values for corner in corners):
                 continue
         cells = []
         sources = set()
@@ -101,6 +104,8 @@ def table(rows, values, corners=CORNERS):
             sources.add(source)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         origin = ", ".join(sorted(sources)) or "none"
+        if label and sources:
+            origin = label
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {origin} |")
     return "\n".join(lines)
 
@@ -110,11 +115,13 @@ def main(argv=None):
     parser.add_argument("values", help="values.csv of a sign-off run")
     parser.add_argument("configs", nargs="+", help="limits and configuration files")
     parser.add_argument("--corners", help="comma-separated corners, in table order")
+    parser.add_argument("--source", help="what every run simulated, in place of the runs' own labels")
     arguments = parser.parse_args(argv)
     corners = tuple(arguments.corners.split(",")) if arguments.corners else CORNERS
     try:
         values = read_values(arguments.values, corners)
-        print(table(read_rows(arguments.configs), values, corners))
+        print(table(read_rows(arguments.configs), values, corners,
+                    arguments.source))
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

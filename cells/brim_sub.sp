@@ -62,18 +62,19 @@ xr_ep_r    ER    EM_R  GND   rppd     w=8u    l=1u
 xr_eh_r    EM_R  TAIL  GND   rhigh    w=16u   l=3u
 
 * Pair loads
-* 2.2 kOhm gives a pair gain of 2.8 and 0.88 V of standing drop from the
+* 2.17 kOhm gives a pair gain of 2.8 and 0.87 V of standing drop from the
 * 27 C tail before any bleed. The reference side's 0.93 kOhm brings its VCE
 * toward the detector side's and keeps its forward VBC below 0.3 V at
 * -5 dBm.
-xr_load    VCC   PC    GND   rppd     w=4u    l=33.65u
-* A fixed 35 uA sink adds standing drop without gain, which keeps the servo
-* in range at -40 C and 1.58 V over the bias currents' mismatch. A
-* thick-oxide cascode with its gate on VCC keeps the sink's drain below
-* 1.1 V while the load's node swings to VCC.
-xm_sink    PC_S  TAIL_G GND GND sg13_lv_nmos w=20u l=2u ng=2
-+ as=3.4p  ad=3.4p  ps=24u  pd=24u
-xm_sink_c  PC    VCC   PC_S GND sg13_hv_nmos w=8u l=0.5u ng=2
+xr_load    VCC   PC    GND   rppd     w=4u    l=33.0u
+* A sink under the load adds standing drop without gain where the servo
+* needs it, at -40 C and 1.58 V, and fades towards 125 C, where the bleed's
+* headroom binds the top of the swing (sink reference below). A thick-oxide
+* cascode with its gate on VCC keeps the sink's drain below 1.1 V while the
+* load's node swings to VCC.
+xm_sink    PC_S  SNK_G GND GND sg13_lv_nmos w=10u l=2u ng=1
++ as=1.7p  ad=1.7p  ps=12u  pd=12u
+xm_sink_c  PC    VCC   PC_S GND sg13_hv_nmos w=4u l=0.5u ng=1
 + as=1.4p  ad=1.4p  ps=11u  pd=11u
 xr_load_r  VCC   PC_R  GND   rppd     w=4u    l=14u
 
@@ -104,6 +105,23 @@ xm_tail    TAIL  TAIL_G GND GND sg13_lv_nmos w=480u l=2u ng=48
 xm_tail_x  TAIL_X TAIL_G GND GND sg13_lv_nmos w=240u l=2u ng=24
 + as=40.8p ad=40.8p ps=288u pd=288u
 
+* Sink reference
+* Five fingers of the tail's reference (83 uA) less nine of IPTAT2 (60 uA)
+* leave 23 uA at 27 C, 31 uA at -40 C and nothing from about 110 C up, where
+* the difference turns negative and the diode shuts off.
+xm_snk_b   SNK_P IEF   GND GND sg13_lv_nmos w=50u  l=2u ng=5
++ as=8.5p  ad=8.5p  ps=60u  pd=60u
+xm_snk_pd  SNK_P SNK_P VCC VCC sg13_lv_pmos w=40u  l=2u ng=4
++ as=6.8p  ad=6.8p  ps=48u  pd=48u
+xm_snk_pm  SNK_N SNK_P VCC VCC sg13_lv_pmos w=40u  l=2u ng=4
++ as=6.8p  ad=6.8p  ps=48u  pd=48u
+xm_snk_q   SNK_N ITAIL GND GND sg13_lv_nmos w=90u  l=2u ng=9
++ as=15.3p ad=15.3p ps=108u pd=108u
+xm_snk_d   SNK_N SNK_N GND GND sg13_lv_nmos w=10u  l=2u ng=1
++ as=1.7p  ad=1.7p  ps=12u  pd=12u
+xr_snk_f   SNK_N SNK_G GND   rhigh    w=0.5u  l=40u
+xc_snk_f   SNK_G GND         cap_cmim w=30u   l=30u
+
 * 0.2 mA sinks for the output follower and its replica
 xm_ef      OUT   IEF   GND GND sg13_lv_nmos w=120u l=2u ng=12
 + as=20.4p ad=20.4p ps=144u pd=144u
@@ -115,12 +133,14 @@ xm_amp_in  AMP_B IEF   GND GND sg13_lv_nmos w=10u  l=2u ng=1
 * ----------------------------------------------------------------------------
 * Output follower
 * ----------------------------------------------------------------------------
-* Four Nx=1 instances at 0.2 mA. A larger follower would give more swing
-* at slow_cold but less VBC margin to the pair at 125 C and 1.58 V.
+* Six Nx=1 instances at 0.2 mA. A larger follower would give more swing
+* under VCC but less VBC margin to the pair at 125 C and 1.58 V.
 xq_ef1     VCC   PC    OUT   GND  npn13G2 Nx=1
 xq_ef2     VCC   PC    OUT   GND  npn13G2 Nx=1
 xq_ef3     VCC   PC    OUT   GND  npn13G2 Nx=1
 xq_ef4     VCC   PC    OUT   GND  npn13G2 Nx=1
+xq_ef5     VCC   PC    OUT   GND  npn13G2 Nx=1
+xq_ef6     VCC   PC    OUT   GND  npn13G2 Nx=1
 
 * ----------------------------------------------------------------------------
 * Zero-level replica
@@ -150,16 +170,18 @@ xq_x8      PC_X  PB_X  EX    GND  npn13G2 Nx=1
 xr_ep_x    EX    EM_X  GND   rppd     w=8u    l=1u
 xr_eh_x    EM_X  TAIL_X GND  rhigh    w=16u   l=3u
 
-xr_load_x  VCC   PC_X  GND   rppd     w=4u    l=33.65u
+xr_load_x  VCC   PC_X  GND   rppd     w=4u    l=33.0u
 * the replica's copy of the sink
-xm_sink_x  PX_S  TAIL_G GND GND sg13_lv_nmos w=20u l=2u ng=2
-+ as=3.4p  ad=3.4p  ps=24u  pd=24u
-xm_sink_xc PC_X  VCC   PX_S GND sg13_hv_nmos w=8u l=0.5u ng=2
+xm_sink_x  PX_S  SNK_G GND GND sg13_lv_nmos w=10u l=2u ng=1
++ as=1.7p  ad=1.7p  ps=12u  pd=12u
+xm_sink_xc PC_X  VCC   PX_S GND sg13_hv_nmos w=4u l=0.5u ng=1
 + as=1.4p  ad=1.4p  ps=11u  pd=11u
 xq_efx1    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
 xq_efx2    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
 xq_efx3    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
 xq_efx4    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
+xq_efx5    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
+xq_efx6    VCC   PC_X  OUT_X GND  npn13G2 Nx=1
 * 20 kOhm copies the monitor ADC buffer's load
 xr_out_x   OUT_X GND   GND   rppd     w=1u    l=76.8u
 

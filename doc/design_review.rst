@@ -185,9 +185,10 @@ runs named in doc/failures.rst and the README.
        no-bleed drop is too small at -40 C and 1.58 V.
      - Blocks drift
      - 336 Ohm of degeneration a side (ITAIL times RE of 0.27 V) and a
-       2.2 kOhm load give 0.88 V of no-bleed drop at 27 C, and a fixed sink
-       adds 75 mV. The tail's law (section 4 of the change note) keeps the
-       drop within the servo's range at -40 C.
+       2.17 kOhm load give 0.87 V of no-bleed drop at 27 C, and a sink that
+       fades with temperature adds 67 mV at -40 C. The tail's law (section 4
+       of the change note) keeps the drop within the servo's range at
+       -40 C.
      - project row zero_level at both supply ends and both temperature ends.
    * - DR15
      - The first circuit's CI took 194 CPU-minutes.
@@ -257,17 +258,20 @@ and what was done.
      - The tail took a blend of IPTAT and IPTAT2 that raises it by 5 % at
        -40 C, and the follower became four Nx=1 instances, whose higher VBE
        lowers the drop needed. The whole sign-off then showed three
-       fast_hot samples out of range at -40 C (failure log 8.13), so a fixed
-       35 uA sink under the load and under the replica's adds drop without
-       gain; the bleed carries 54 uA at -40 C and 1.58 V at fast_hot.
+       fast_hot samples out of range at -40 C (failure log 8.13), so a sink
+       under the load and under the replica's adds drop without gain where
+       the servo needs it (31 uA at -40 C, none above about 110 C).
      - project row zero_level; drift row with 12 samples at each corner.
    * - C2
      - At 125 C and 1.43 V the -5 dBm output needs the pair's collector at
        1.37 V, which leaves the bleed 0.06 V, under its saturation voltage.
      - Blocks transfer_unsaturated at that crossing
-     - The zero level moved from 0.15 to 0.10 V, which gives 50 mV. The
-       crossing's transfer is recorded by make crossings.
-     - crossing record (doc/crossings.md).
+     - The zero level moved from 0.15 to 0.10 V, which gives 50 mV, the
+       followers became six Nx=1 instances, and the sink fades at high
+       temperature so the bleed keeps its headroom (failure log 8.14).
+       The crossing's transfer bench was not run; its function and sub_dc
+       rows are in the crossing record.
+     - crossing record (doc/crossings.md); transfer at fast_hot.
    * - C3
      - The gain law (-0.33 and +0.70 dB) and the divider's detuned
        compensation (-0.11 and +0.20 dB at the drift bench's reading time)

@@ -257,7 +257,17 @@ all on the schematic.
    point, and the worst fast_hot sample reads 0.58 dB (drift bench, 12
    samples).
 
-8.14 CPU time of the whole sign-off
+8.14 Top slope ratio of 1.29 at fast_hot with a PTAT sink
+   The whole sign-off after 8.13 read 1.294 at fast_hot. The sink's PTAT
+   current added about 43 uA to the bleed at 125 C, and the bleed, in weak
+   inversion, leaves saturation about 4 kT/q (0.14 V at 125 C) below VCC, so
+   its current fell at the top of the swing. The sink now takes its current
+   from the tail's reference less nine fingers of IPTAT2, which gives 31 uA
+   at -40 C and none above about 110 C. The followers became six Nx=1
+   instances, whose VBE is 10 mV lower, and the load went from 2.22 to
+   2.17 kOhm, which balances the fast_hot slope against its top ratio.
+
+8.15 CPU time of the whole sign-off
    The whole sign-off of the first landing of this step took 158
    CPU-minutes for brim.toml alone. The drift bench now reads -15 dBm
    2.5 ns after its edge, starting from the operating point; single runs at
@@ -340,6 +350,12 @@ committed s11.sp still reads the probe that the drawn core no longer has.
    from the schematic's -18 dB. The input network's coil went from 110 to
    95 pH and its series capacitor from 58 to 64 fF, for -16.4 dB at
    slow_cold, -18.2 dB at typical and -19.9 dB at fast_hot.
+
+9.11 Zero-TC loop at 43 degrees at fast_hot_low
+   The crossing record (ff, 125 C, 1.43 V) read 43 degrees in the bias
+   block's zero-TC loop. Its Miller capacitor went from 26 to 34 um a side,
+   which the layout's size table carries, for 51 degrees there and 50 at
+   fast_hot. The core grew to 145.2 by 290.2 um.
 
 10. Test drive
 ==============

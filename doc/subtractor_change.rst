@@ -95,7 +95,7 @@ their VCE toward the detector side's and keeps their forward VBC below
 ===========
 
 The emitter resistor is about 12 % rppd and 88 % rhigh (336 Ohm at 27 C),
-against a 2.2 kOhm rppd load. rhigh's process spread (about 0.75 at bcs and
+against a 2.17 kOhm rppd load. rhigh's process spread (about 0.75 at bcs and
 1.25 at wcs) raises the gain at fast_hot and lowers it at slow_cold, which
 gives the ratio that section 2 asks for. Its temperature coefficient tilts
 the gain upward with temperature, which the drift row pays for.
@@ -132,18 +132,20 @@ servo on the pair's collector common mode was considered and dropped,
 because the reference side's collector falls by the output swing (0.4 to
 0.5 V at -5 dBm) and the pair would saturate at fast_hot.
 
-A fixed sink of 35 uA at 27 C (two tail fingers, through a thick-oxide
-cascode) under the pair's load and under the replica's adds 75 mV of
-standing drop without adding gain. It keeps the servo in range at -40 C and
-1.58 V, where the bias currents' own mismatch otherwise took three of the
-fast_hot samples out of range in the whole sign-off.
+A sink through a thick-oxide cascode under the pair's load and under the
+replica's adds standing drop without adding gain. It carries the tail's
+reference less a share of IPTAT2, 31 uA at -40 C, 23 uA at 27 C and none
+above about 110 C, so it keeps the servo in range at -40 C and 1.58 V, where
+the bias currents' own mismatch otherwise took three of the fast_hot
+samples out of range in the whole sign-off, and leaves the bleed's headroom
+at 125 C alone.
 
 The servo's control device is a copy of the amplifier's mirror diode, and
 both are wide enough (32 um by 4 um) to keep the amplifier's PMOS inputs in
 saturation at the lower input level. This took the systematic offset from
 17 mV at fast_hot to within 3 mV everywhere except -40 C at 1.58 V, where
 the bleed is nearly off and the zero level sits 4 to 5 mV high. The output
-follower and its replica are four Nx=1 instances each.
+follower and its replica are six Nx=1 instances each.
 
 At typical, with the earlier PTAT tail and the 0.15 V zero level, the zero
 level of 12 mismatch samples spread by 6.3 mV sigma at 27 C (first circuit

@@ -29,7 +29,7 @@ slow_passive_fast      ss       1.43 V  -40 C   bcs          wcs
 =====================  =======  ======  ======  ===========  ===========
 
 Every row holds at the four crossings except the pair's forward VBC at
-fast_passive_slow, 318 mV against the 300 mV design rule, where the
+fast_passive_slow, 331 mV against the 300 mV design rule, where the
 divider's rhigh leg at wcs raises the base while the follower's VBE is
 lowest. The pair's tail keeps 69 mV at slow_passive_fast, where the same
 leg at bcs lowers the base. The stability row at fast_hot_low read 43
@@ -53,7 +53,20 @@ those sees more than 0.94 V during the ramp.
 
 The drift row reads -40 and 125 C only. `make drift-sweep` adds 0 and 85 C
 with the same 27 C calibration and the same 12 mismatch samples at each of
-the three corners. The result is doc/drift_sweep.md.
+the three corners. The record in doc/drift_sweep.md was run with
+`make drift-sweep SAMPLES=0`, with nominal models only, to save about
+90 CPU-minutes; the run with samples was not made. Its errors, in dB of
+equivalent input after the 27 C calibration, are given in the table below.
+They change sign once and grow towards both ends, so the two ends that the
+drift row reads bound the sweep at every corner.
+
+==========  =======  ======  ======  ======
+Corner      -40 C    0 C     85 C    125 C
+==========  =======  ======  ======  ======
+tt          -0.42    -0.17   +0.47   +0.76
+slow_cold   -0.88    -0.38   +0.59   +0.79
+fast_hot    -0.27    -0.09   +0.20   +0.37
+==========  =======  ======  ======  ======
 
 4. Thin-oxide devices
 =====================

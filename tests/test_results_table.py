@@ -119,7 +119,7 @@ def test_named_corners_keep_only_rows_run_there(tmp_path):
                   + "rise,fast_hot_low,1.4,ns,schematic\n"
                   + "rise,slow_cold_high,1.9,ns,schematic\n")
     text = rt.table(rt.read_rows([limits]), rt.read_values(table, corners),
-                    corners)
+                    corners, only_run=True)
     assert "| Row | Limit | fast_hot_low | slow_cold_high | From |" in text
     assert "| rise | <= 2 ns | 1.4 | 1.9 | schematic |" in text
     assert "slope" not in text
@@ -144,7 +144,7 @@ corners = ["tt"]
                   + "rise,fast_hot_low,1.4,ns,schematic\n"
                   + "rise_tt,fast_hot_low,1.4,ns,schematic\n")
     text = rt.table(rt.read_rows([limits]), rt.read_values(table, corners),
-                    corners)
+                    corners, only_run=True)
     assert "| rise | <= 2 ns | 1.4 | schematic |" in text
     assert "rise_tt" not in text
 

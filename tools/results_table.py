@@ -82,11 +82,11 @@ def limit_text(row):
     return f"<= {row['max']:g}{unit}"
 
 
-def table(rows, values, corners=CORNERS, label=None):
+def table(rows, values, corners=CORNERS, label=None, only_run=False):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |",
              "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        if corners != CORNERS:
+        if only_run:
             named = row.get("corners")
             if named and not set(named) & set(corners):
                 continue
@@ -121,7 +121,7 @@ def main(argv=None):
     try:
         values = read_values(arguments.values, corners)
         print(table(read_rows(arguments.configs), values, corners,
-                    arguments.source))
+                    arguments.source, only_run=bool(arguments.corners)))
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

@@ -38,54 +38,68 @@ The test stage takes the 1 GHz tone through a resistor-ratio gain stage whose co
 
 ## 2. Drawn core
 
-brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device cells, which layout/export_devices.py generates one sized device at a time in the kit's KLayout Python. The detector and reference transistors sit in a common-centroid array of two rows (X D R R D X and X R D D R X, with dummies X), with the PTAT core's 1:8 pair in a row between them. The loads, base resistors and DC returns form a row of side-by-side pairs with dummies at the ends, and the cell capacitors sit over the array. The core is 145.2 by 284.2 um (41,261 um2). It passes the kit's DRC with zero errors and matches its schematic in LVS, and its capacitance-only extraction (1,241 fF of wiring) replaces the schematic in every simulation of signoff/brim.toml and signoff/brim_core.toml. The figure below was drawn by layout/plot_layout.py from the GDS that `make layout` writes.
+brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device cells, which layout/export_devices.py generates one sized device at a time in the kit's KLayout Python. The detector and reference transistors sit in a common-centroid array of two rows (X D R R D X and X R D D R X, with dummies X), with the PTAT core's 1:8 pair in a row between them. The loads, base resistors and DC returns form a row of side-by-side pairs with dummies at the ends, and the cell capacitors sit over the array. The core is 145.2 by 290.2 um (42,133 um2). It passes the kit's DRC with zero errors and matches its schematic in LVS, and its capacitance-only extraction replaces the schematic in every simulation of signoff/brim.toml and signoff/brim_core.toml. The figure below was drawn by layout/plot_layout.py from the GDS that `make layout` writes.
 
 ![brim_core layout](doc/brim_core_layout.png)
 
 ## 3. Results
 
-The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the schematic, in the last whole sign-off run of .ci/run on a clean clone (`signoff run signoff/brim.toml`, 22 minutes on 8 cores, 172 CPU-minutes); none comes from an extracted layout or the model, which do not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift row the worst of its 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml`.
+The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics, in a whole run of .ci/run on a clean clone with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml); the sign-off command labels such mixed runs "schematic", and the table says "extracted core" for them. No figure comes from the model, which does not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| function_tt | >= 15 mV | 93.53 | not run | not run | schematic |
-| function | >= 15 mV | 93.53 | 80.97 | 94 | schematic |
-| transfer_monotonic | >= 1 | 1 | 1 | 1 | schematic |
-| transfer_slope | >= 0.7 mV/dB | 0.8131 | 0.8043 | 0.729 | schematic |
-| transfer_unsaturated | >= 1.3 | 1.288 | 1.326 | 1.378 | schematic |
-| rise | <= 2 ns | 1.508 | 1.815 | 1.429 | schematic |
-| rise_stretch (stretch) | <= 1 ns | 1.508 | 1.815 | 1.429 | schematic |
-| drift | <= 1.5 dB | 5.007 | 6.49 | 4.561 | schematic |
-| test_ratio_low | >= -40 dB | -26.09 | -26.51 | -25.22 | schematic |
-| test_ratio_high | <= 40 dB | -23.81 | -24.35 | -23.04 | schematic |
-| s11 | <= -8 dB | -18.8 | -17.48 | -18.19 | schematic |
-| mds | <= -32 dBm | -31.03 | -32.38 | -29.5 | schematic |
-| mds_stretch (stretch) | <= -37 dBm | -31.03 | -32.38 | -29.5 | schematic |
-| power | <= 5.5 mW | 3.87 | not run | not run | schematic |
-| startup | >= 1 uA | 19.95 | 14.06 | 29.34 | schematic |
-| stability | >= 45 deg | 63.98 | 59.14 | 49.39 | schematic |
+| function_tt | >= 15 mV | 91.88 | not run | not run | extracted core |
+| function | >= 15 mV | 91.88 | 78.71 | 101.8 | extracted core |
+| transfer_monotonic | >= 1 | 1 | 1 | 1 | extracted core |
+| transfer_slope | >= 0.7 mV/dB | 0.753 | 0.7543 | 0.723 | extracted core |
+| transfer_unsaturated | >= 1.3 | 1.497 | 1.565 | 1.328 | extracted core |
+| rise | <= 2 ns | 1.185 | 1.372 | 0.8916 | extracted core |
+| rise_stretch (stretch) | <= 1 ns | 1.185 | 1.372 | 0.8916 | extracted core |
+| drift | <= 1.5 dB | 1.22 | 1.355 | 0.8289 | extracted core |
+| test_ratio_low | >= -40 dB | -0.503 | -1.882 | 0.4189 | extracted core |
+| test_ratio_high | <= 40 dB | 0.03463 | -0.5862 | 0.5478 | extracted core |
+| s11 | <= -8 dB | -17.89 | -16.21 | -19.63 | extracted core |
+| mds | <= -32 dBm | -33.97 | -34.56 | -33.26 | extracted core |
+| mds_stretch (stretch) | <= -37 dBm | -33.97 | -34.56 | -33.26 | extracted core |
+| power | <= 5.5 mW | 4.96 | not run | not run | extracted core |
+| startup | >= 1 uA | 19.97 | 14.08 | 29.38 | extracted core |
+| stability | >= 45 deg | 60.75 | 55.47 | 50.41 | extracted core |
 | model | <= 0.5 dB | not run | not run | not run | none |
-| vbc_forward | <= 300 mV | 129.6 | 17.66 | 286.2 | schematic |
-| zero_level | 0.14 to 0.16 V | 0.1563 | 0.1565 | 0.1564 | schematic |
+| vbc_forward | <= 300 mV | 222.5 | 177 | 261.5 | extracted core |
+| zero_level | 0.09 to 0.11 V | 0.09897 | 0.098 | 0.1027 | extracted core |
+| zero_spread | 0.07 to 0.13 V | 0.1211 | 0.1184 | 0.1251 | extracted core |
 
-The run ended in SIGNOFF OPEN. Four rows and one goal are missed, and each stands in signoff/pending with its figure and reason. The parts not built yet stand there too.
+The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PASS: zero DRC errors, an LVS match, a capacitance-only extraction, the planted layout fault (a dummy npn wired in parallel with a detector instance) caught by LVS, and its one row below.
 
-| Open item | Figure | What it needs |
+| Row | Limit | tt | slow_cold | fast_hot | From |
+|---|---|---|---|---|---|
+| core_function | >= 15 mV | 91.86 | 78.73 | 101.8 | extracted core |
+
+signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner except the model row, whose model is not built yet. The test-ratio spread goal reads 2.43 dB against 2, after three recorded attempts, and stands in signoff/pending with its cause; the stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
+
+The whole .ci/run took 18.4 minutes on 8 cores and 110 CPU-minutes of user time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time in that run and scaled to the configuration's user time (about 104 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
+
+| Bench | Runs | CPU-minutes |
 |---|---|---|
-| transfer_unsaturated | 1.288 at tt | more linear range in the pair at the same gain, without losing the bleed's headroom at fast_hot |
-| drift | 6.5 dB worst sample | a pair input near -15 dBm much larger than the pair's and replica's VBE offsets (1.8 and 2.6 mV sigma against about 9 mV now), or an offset that the servo sees |
-| mds | -29.5 dBm at fast_hot | less white noise from the pair, bleed and divider at the output, or more signal at the detector collector |
-| test_ratio_spread_db | 3.5 dB | a 1 GHz junction swing closer to the carrier's, so both sit on the same part of the detection law |
-| model, layout, faults | not built | the Verilog-A model, the drawn brim_core and the planted faults |
+| drift | 36 | 38.2 |
+| transfer | 3 | 28.0 |
+| testmode | 9 | 15.3 |
+| step | 3 | 11.1 |
+| function | 3 | 5.2 |
+| startup | 15 | 2.5 |
+| noise | 3 | 2.0 |
+| power | 1 | 1.2 |
+| stability | 3 | 0.3 |
+| s11 | 3 | 0.1 |
 
-At slow_cold the output reaches 0.50 V at -5 dBm, 0.35 V above its zero level, with a top slope ratio of 1.33. The noise is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
+Three records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts, and no thin-oxide device of those watched sees more than 0.94 V), and the drift at 0 and 85 C (inside the two ends that the drift row reads).
 
 ## 4. Running it
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner, runs DRC, LVS and extraction of the drawn core, and judges each figure against the specification. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-- ngspice 45, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
 - The kit's KLayout Python in `$PYTHON_EXE`, whose PCells draw the core's devices.
 - Python 3 with the packages in requirements.txt (gdstk, matplotlib, numpy, pytest), and make.
 

@@ -3,11 +3,10 @@ benches s11 startup sub_dc stability function, corners fast_hot_low slow_cold_hi
 
 | Row | Limit | fast_hot_low | slow_cold_high | fast_passive_slow | slow_passive_fast | From |
 |---|---|---|---|---|---|---|
-| function_tt | >= 15 mV | 116.6 | 83.72 | 108.3 | 83.84 | schematic |
-| function | >= 15 mV | 116.6 | 83.72 | 108.3 | 83.84 | schematic |
-| s11 | <= -8 dB | -19.87 | -16.27 | -18.99 | -17.05 | schematic |
-| startup | >= 1 uA | 29.31 | 14.12 | 24.13 | 17.14 | schematic |
-| stability | >= 45 deg | 51.35 | 53.52 | 56.71 | 57.56 | configured |
-| sub_zero_level | 0.09 to 0.11 V | 0.09818 | 0.1006 | 0.09814 | 0.09946 | schematic |
-| sub_tail_headroom | >= 0.05 V | 0.09524 | 0.1696 | 0.1536 | 0.06949 | schematic |
-| sub_vbc_forward | <= 300 mV | 151.3 | 284.9 | 318 | 105.8 | schematic |
+| function | >= 15 mV | 117.4 | 81.4 | 108.2 | 82.33 | extracted core, other blocks schematic |
+| s11 | <= -8 dB | -19.87 | -16.27 | -18.99 | -17.05 | extracted core, other blocks schematic |
+| startup | >= 1 uA | 29.31 | 14.12 | 24.13 | 17.14 | extracted core, other blocks schematic |
+| stability | >= 45 deg | 51.35 | 53.53 | 56.71 | 57.56 | extracted core, other blocks schematic |
+| sub_zero_level | 0.09 to 0.11 V | 0.1007 | 0.1003 | 0.09937 | 0.09954 | extracted core, other blocks schematic |
+| sub_tail_headroom | >= 0.05 V | 0.09523 | 0.1696 | 0.1536 | 0.06948 | extracted core, other blocks schematic |
+| sub_vbc_forward | <= 300 mV | 162.9 | 293.8 | 331.2 | 114.4 | extracted core, other blocks schematic |

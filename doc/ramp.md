@@ -3,7 +3,7 @@ benches startup_fast, corners tt slow_cold fast_hot fast_hot_low slow_cold_high,
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_hot_low | slow_cold_high | From |
 |---|---|---|---|---|---|---|---|
-| ramp_startup | >= 1 uA | 19.97 | 14.08 | 29.38 | 29.31 | 14.12 | schematic |
-| ramp_core_vsg | <= 1.6 V | 0.6982 | 0.6896 | 0.7287 | 0.7276 | 0.6855 | schematic |
-| ramp_square_vsg | <= 1.6 V | 0.8578 | 0.6748 | 0.9367 | 0.915 | 0.6739 | schematic |
-| ramp_bleed_vsg | <= 1.6 V | 0.4294 | 0.4808 | 0.3377 | 0.3432 | 0.4487 | schematic |
+| ramp_startup | >= 1 uA | 19.97 | 14.08 | 29.38 | 29.31 | 14.12 | extracted core, other blocks schematic |
+| ramp_core_vsg | <= 1.6 V | 0.6982 | 0.6896 | 0.7287 | 0.7275 | 0.6855 | extracted core, other blocks schematic |
+| ramp_square_vsg | <= 1.6 V | 0.8573 | 0.6747 | 0.9366 | 0.915 | 0.6739 | extracted core, other blocks schematic |
+| ramp_bleed_vsg | <= 1.6 V | 0.4241 | 0.4854 | 0.309 | 0.3158 | 0.4583 | extracted core, other blocks schematic |

@@ -108,15 +108,17 @@ xm_tail_x  TAIL_X TAIL_G GND GND sg13_lv_nmos w=240u l=2u ng=24
 * Sink reference
 * Five fingers of the tail's reference (83 uA) less nine of IPTAT2 (60 uA)
 * leave 23 uA at 27 C, 31 uA at -40 C and nothing from about 110 C up, where
-* the difference turns negative and the diode shuts off. The PMOS mirror is
-* thick oxide because its output then rests near ground with the full
-* supply across it.
+* the difference turns negative and the diode shuts off. SNK_N then rests
+* near ground, so a thick-oxide cascode with its gate on ground holds the
+* thin-oxide mirror's drain about one VGS up.
 xm_snk_b   SNK_P IEF   GND GND sg13_lv_nmos w=50u  l=2u ng=5
 + as=8.5p  ad=8.5p  ps=60u  pd=60u
-xm_snk_pd  SNK_P SNK_P VCC VCC sg13_hv_pmos w=40u  l=2u ng=4
+xm_snk_pd  SNK_P SNK_P VCC VCC sg13_lv_pmos w=40u  l=2u ng=4
 + as=6.8p  ad=6.8p  ps=48u  pd=48u
-xm_snk_pm  SNK_N SNK_P VCC VCC sg13_hv_pmos w=40u  l=2u ng=4
+xm_snk_pm  SNK_C SNK_P VCC VCC sg13_lv_pmos w=40u  l=2u ng=4
 + as=6.8p  ad=6.8p  ps=48u  pd=48u
+xm_snk_pc  SNK_N GND   SNK_C VCC sg13_hv_pmos w=20u  l=0.5u ng=2
++ as=3.4p  ad=3.4p  ps=24u  pd=24u
 xm_snk_q   SNK_N ITAIL GND GND sg13_lv_nmos w=90u  l=2u ng=9
 + as=15.3p ad=15.3p ps=108u pd=108u
 xm_snk_d   SNK_N SNK_N GND GND sg13_lv_nmos w=10u  l=2u ng=1

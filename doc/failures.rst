@@ -267,7 +267,17 @@ all on the schematic.
    instances, whose VBE is 10 mV lower, and the load went from 2.22 to
    2.17 kOhm, which balances the fast_hot slope against its top ratio.
 
-8.15 CPU time of the whole sign-off
+8.15 Sink mirror over 1.32 V, then operating point lost at slow_cold
+   Above about 110 C the sink reference's PMOS mirror output rests near
+   ground, which put about 1.5 V across a thin-oxide device in steady
+   operation. Thick-oxide mirror devices fixed that, but their 1.1 V of VSG
+   at -40 C left the reference's NMOS too little drop, and one drift sample
+   and one testmode run at slow_cold lost their operating point in the
+   whole sign-off. The mirror is thin oxide again, with a thick-oxide
+   cascode whose gate is on ground, which keeps 0.45 V across the mirror
+   at 125 C; every drift sample and testmode run at slow_cold converges.
+
+8.16 CPU time of the whole sign-off
    The whole sign-off of the first landing of this step took 158
    CPU-minutes for brim.toml alone. The drift bench now reads -15 dBm
    2.5 ns after its edge, starting from the operating point; single runs at

@@ -63,9 +63,9 @@ drift row reads bound the sweep at every corner.
 ==========  =======  ======  ======  ======
 Corner      -40 C    0 C     85 C    125 C
 ==========  =======  ======  ======  ======
-tt          -0.42    -0.17   +0.47   +0.76
-slow_cold   -0.88    -0.38   +0.59   +0.79
-fast_hot    -0.27    -0.09   +0.20   +0.37
+tt          -0.42    -0.17   +0.48   +0.77
+slow_cold   -0.89    -0.38   +0.60   +0.81
+fast_hot    -0.27    -0.10   +0.20   +0.38
 ==========  =======  ======  ======  ======
 
 4. Thin-oxide devices
@@ -81,6 +81,10 @@ the first circuit and are decided here against the kit's own limits of
   is under the kit's 1.6 V even if the state were held, and the start-up
   circuit leaves it within the ramp. They stay thin-oxide. The fast-ramp
   record gives the largest gate drive that a 10 ns ramp leaves on them.
+- The subtractor's sink reference turns its diode off above about 110 C,
+  and its thin-oxide PMOS mirror would then see the full supply in steady
+  operation. A thick-oxide cascode holds the mirror's drain about one VGS
+  above ground, so the mirror sees 0.45 V at 125 C and 1.58 V (sub_dc).
 - The test path's thin-oxide filter and arm switches saw up to 1.48 V
   with a 10 ns ramp in the first circuit. Their bottom plates now carry npn
   clamps, and the test path's ramp bench (test_ramp in

@@ -109,15 +109,16 @@ times the subtractor's incremental gain ratio.
 =============  ======  ============  =============  ==========
 Condition      Gain    -30 dBm out   top ratio      zero level
 =============  ======  ============  =============  ==========
-tt, 27 C       2.12    3.55 mV       1.38           0.099 V
-slow_cold      1.88    3.52 mV       1.37           0.099 V
-fast_hot       2.38    3.40 mV       1.35           0.100 V
+tt, 27 C       2.09    3.50 mV       1.49           0.100 V
+slow_cold      1.85    3.46 mV       1.48           0.099 V
+fast_hot       2.38    3.40 mV       1.42           0.103 V
 =============  ======  ============  =============  ==========
 
 The -15 dBm output at typical moves by -0.3 dB at -40 C and +0.5 dB at
 125 C of equivalent input from the gain law alone. The estimate of the top
-slope ratio from the DC curve runs 0.03 to 0.1 below the transfer bench's
-figure, which reads transient levels. The divider's detuned
+slope ratio from the DC curve differs by up to 0.1 from the transfer
+bench's figure, which reads transient levels (1.50, 1.57 and 1.33 in the
+whole sign-off that the README reports). The divider's detuned
 compensation adds about -0.1 and +0.2 dB at the drift bench's reading time.
 
 6. Zero-level path

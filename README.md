@@ -44,55 +44,55 @@ brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device
 
 ## 3. Results
 
-The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics, in a whole run of .ci/run on a clean clone with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml); the sign-off command labels such mixed runs "schematic", and the table says "extracted core" for them. No figure comes from the model, which does not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
+The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics, in a whole run of .ci/run on a clean clone of the commit before this README's figures, with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). The sign-off command labels such mixed runs "schematic", and the table says "extracted core" for them. No figure comes from the model, which does not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| function_tt | >= 15 mV | 91.88 | not run | not run | extracted core |
-| function | >= 15 mV | 91.88 | 78.71 | 101.8 | extracted core |
+| function_tt | >= 15 mV | 92.12 | not run | not run | extracted core |
+| function | >= 15 mV | 92.12 | 78.94 | 102 | extracted core |
 | transfer_monotonic | >= 1 | 1 | 1 | 1 | extracted core |
-| transfer_slope | >= 0.7 mV/dB | 0.753 | 0.7543 | 0.723 | extracted core |
-| transfer_unsaturated | >= 1.3 | 1.497 | 1.565 | 1.328 | extracted core |
-| rise | <= 2 ns | 1.185 | 1.372 | 0.8916 | extracted core |
-| rise_stretch (stretch) | <= 1 ns | 1.185 | 1.372 | 0.8916 | extracted core |
-| drift | <= 1.5 dB | 1.22 | 1.355 | 0.8289 | extracted core |
-| test_ratio_low | >= -40 dB | -0.503 | -1.882 | 0.4189 | extracted core |
-| test_ratio_high | <= 40 dB | 0.03463 | -0.5862 | 0.5478 | extracted core |
+| transfer_slope | >= 0.7 mV/dB | 0.7548 | 0.7563 | 0.7258 | extracted core |
+| transfer_unsaturated | >= 1.3 | 1.498 | 1.566 | 1.329 | extracted core |
+| rise | <= 2 ns | 1.187 | 1.374 | 0.8944 | extracted core |
+| rise_stretch (stretch) | <= 1 ns | 1.187 | 1.374 | 0.8944 | extracted core |
+| drift | <= 1.5 dB | 1.175 | 1.267 | 0.8337 | extracted core |
+| test_ratio_low | >= -40 dB | -0.4921 | -1.869 | 0.437 | extracted core |
+| test_ratio_high | <= 40 dB | 0.03306 | -0.5873 | 0.5457 | extracted core |
 | s11 | <= -8 dB | -17.89 | -16.21 | -19.63 | extracted core |
-| mds | <= -32 dBm | -33.97 | -34.56 | -33.26 | extracted core |
-| mds_stretch (stretch) | <= -37 dBm | -33.97 | -34.56 | -33.26 | extracted core |
-| power | <= 5.5 mW | 4.96 | not run | not run | extracted core |
+| mds | <= -32 dBm | -33.99 | -34.59 | -33.37 | extracted core |
+| mds_stretch (stretch) | <= -37 dBm | -33.99 | -34.59 | -33.37 | extracted core |
+| power | <= 5.5 mW | 4.946 | not run | not run | extracted core |
 | startup | >= 1 uA | 19.97 | 14.08 | 29.38 | extracted core |
 | stability | >= 45 deg | 60.75 | 55.47 | 50.41 | extracted core |
 | model | <= 0.5 dB | not run | not run | not run | none |
-| vbc_forward | <= 300 mV | 222.5 | 177 | 261.5 | extracted core |
-| zero_level | 0.09 to 0.11 V | 0.09897 | 0.098 | 0.1027 | extracted core |
-| zero_spread | 0.07 to 0.13 V | 0.1211 | 0.1184 | 0.1251 | extracted core |
+| vbc_forward | <= 300 mV | 222.4 | 177 | 261.3 | extracted core |
+| zero_level | 0.09 to 0.11 V | 0.09903 | 0.0983 | 0.1028 | extracted core |
+| zero_spread | 0.07 to 0.13 V | 0.1196 | 0.1158 | 0.1245 | extracted core |
 
-The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PASS: zero DRC errors, an LVS match, a capacitance-only extraction, the planted layout fault (a dummy npn wired in parallel with a detector instance) caught by LVS, and its one row below.
+The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a capacitance-only extraction, the planted layout fault (a dummy npn wired in parallel with a detector instance) caught by LVS, and its one row below.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| core_function | >= 15 mV | 91.86 | 78.73 | 101.8 | extracted core |
+| core_function | >= 15 mV | 92.12 | 78.92 | 102 | extracted core |
 
-signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner except the model row, whose model is not built yet. The test-ratio spread goal reads 2.43 dB against 2, after three recorded attempts, and stands in signoff/pending with its cause; the stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
+signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner except the model row, whose model is not built yet. The test-ratio spread goal reads 2.41 dB against 2 after three recorded attempts and stands in signoff/pending with its cause. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
-The whole .ci/run took 18.4 minutes on 8 cores and 110 CPU-minutes of user time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time in that run and scaled to the configuration's user time (about 104 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
+That .ci/run took 20.5 minutes on 8 cores and 128 CPU-minutes of user time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit; the record runs of doc/records.rst ran on the same machine at the same time. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time and scaled to the configuration's user time (about 123 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| drift | 36 | 38.2 |
-| transfer | 3 | 28.0 |
-| testmode | 9 | 15.3 |
-| step | 3 | 11.1 |
-| function | 3 | 5.2 |
-| startup | 15 | 2.5 |
-| noise | 3 | 2.0 |
-| power | 1 | 1.2 |
-| stability | 3 | 0.3 |
+| drift | 36 | 46.7 |
+| transfer | 3 | 34.0 |
+| testmode | 9 | 14.6 |
+| step | 3 | 12.4 |
+| function | 3 | 5.9 |
+| startup | 15 | 3.9 |
+| noise | 3 | 3.0 |
+| power | 1 | 1.8 |
+| stability | 3 | 0.5 |
 | s11 | 3 | 0.1 |
 
-Three records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts, and no thin-oxide device of those watched sees more than 0.94 V), and the drift at 0 and 85 C (inside the two ends that the drift row reads).
+Three records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), and the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads).
 
 ## 4. Running it
 

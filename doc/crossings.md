@@ -3,10 +3,10 @@ benches s11 startup sub_dc stability function, corners fast_hot_low slow_cold_hi
 
 | Row | Limit | fast_hot_low | slow_cold_high | fast_passive_slow | slow_passive_fast | From |
 |---|---|---|---|---|---|---|
-| function | >= 15 mV | 117.9 | 82.38 | 108.9 | 83.31 | extracted core, other blocks schematic |
+| function | >= 15 mV | 117.7 | 81.58 | 108.4 | 82.6 | extracted core, other blocks schematic |
 | s11 | <= -8 dB | -19.87 | -16.27 | -18.99 | -17.05 | extracted core, other blocks schematic |
 | startup | >= 1 uA | 29.31 | 14.12 | 24.13 | 17.14 | extracted core, other blocks schematic |
 | stability | >= 45 deg | 51.35 | 53.53 | 56.71 | 57.56 | extracted core, other blocks schematic |
-| sub_zero_level | 0.09 to 0.11 V | 0.101 | 0.1007 | 0.09994 | 0.09996 | extracted core, other blocks schematic |
+| sub_zero_level | 0.09 to 0.11 V | 0.1009 | 0.1003 | 0.09949 | 0.09965 | extracted core, other blocks schematic |
 | sub_tail_headroom | >= 0.05 V | 0.09523 | 0.1696 | 0.1536 | 0.06948 | extracted core, other blocks schematic |
-| sub_vbc_forward | <= 300 mV | 162.6 | 293.3 | 330.5 | 114 | extracted core, other blocks schematic |
+| sub_vbc_forward | <= 300 mV | 162.7 | 293.8 | 331.1 | 114.3 | extracted core, other blocks schematic |

@@ -3,4 +3,4 @@ benches drift_sweep, corners tt slow_cold fast_hot, extracted core) and tools/re
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| sweep_drift_nominal | <= 1.5 dB | 0.7633 | 0.8799 | 0.3747 | extracted core, other blocks schematic |
+| sweep_drift_nominal | <= 1.5 dB | 0.7715 | 0.8863 | 0.377 | extracted core, other blocks schematic |

@@ -6,4 +6,4 @@ benches startup_fast, corners tt slow_cold fast_hot fast_hot_low slow_cold_high,
 | ramp_startup | >= 1 uA | 19.97 | 14.08 | 29.38 | 29.31 | 14.12 | extracted core, other blocks schematic |
 | ramp_core_vsg | <= 1.6 V | 0.6982 | 0.6896 | 0.7287 | 0.7275 | 0.6855 | extracted core, other blocks schematic |
 | ramp_square_vsg | <= 1.6 V | 0.8573 | 0.6747 | 0.9366 | 0.915 | 0.6739 | extracted core, other blocks schematic |
-| ramp_bleed_vsg | <= 1.6 V | 0.4171 | 0.4781 | 0.3057 | 0.3133 | 0.4467 | extracted core, other blocks schematic |
+| ramp_bleed_vsg | <= 1.6 V | 0.4226 | 0.4838 | 0.3078 | 0.3144 | 0.4565 | extracted core, other blocks schematic |

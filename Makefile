@@ -106,3 +106,13 @@ drift-sweep: layout
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and tables from the last sign-off run
+# ----------------------------------------------------------------------------
+.PHONY: datasheet
+
+MODEL_RECORDS = $(if $(wildcard doc/model),--model-records doc/model)
+
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/brim/spec $(MODEL_RECORDS) --out doc

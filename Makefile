@@ -7,7 +7,7 @@ CONFIG  ?= signoff/brim.toml
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: all tables layout sim signoff test check crossings ramp drift-sweep clean
+.PHONY: all tables layout sim signoff test check crossings ramp drift-sweep model-records clean
 
 all: test signoff
 
@@ -103,6 +103,17 @@ ramp: layout
 
 drift-sweep: layout
 	$(call record,drift_sweep,drift_sweep,tt slow_cold fast_hot,--samples $(SAMPLES))
+
+# The model bench fits the model at typical, and the fitted model then runs
+# the full transfer, the temperature sweep and the test ratio.
+model-records: layout
+	rm -rf build/records/model && mkdir -p build/records
+	signoff sim $(CONFIG) model --corner tt --out build/records/model \
+	  > build/records/model.log 2>&1
+	if grep -qi "error\|gave no value" build/records/model.log; then \
+	  cat build/records/model.log; exit 1; fi
+	$(PYTHON) tools/model_records.py build/records/model/spec/model/tt doc/model \
+	  --summary doc/model_records.md
 
 clean:
 	rm -rf build

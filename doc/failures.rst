@@ -427,3 +427,42 @@ same decks, before the drawn core and the second subtractor were merged.
    at slow_cold: the thick-oxide mirrors leave the stage current 10 % below
    its PTAT share there, which raises re against RE, and the capacitors at
    RF_RET are 10 % larger. The goal stays open.
+
+11. Model
+=========
+
+Entries 11.1 to 11.4 come from single runs of the model bench at typical
+(`signoff sim signoff/brim.toml model --corner tt`), with brim_core
+extracted and the other blocks as schematics.
+
+11.1 Model 3 % above the transistors' transfer
+   With the subtractor's transfer taken from a DC sweep, the model read
+   0.16 to 0.30 dB of equivalent input low against the whole circuit's
+   staircase. A step of 45 mV into the subtractor alone rises from 90.6 mV
+   at OUT 4 ns after the edge to 93.6 mV 200 ns after it, as the pair and
+   the follower heat, so a DC sweep carries a thermal share that the
+   transfer rows never see. The subtractor bench now steps its input with
+   the transfer bench's timing, and the model gives the response at that
+   time, for 0.11 dB.
+
+11.2 Zero level 0.26 mV high in the subtractor alone
+   Driven by ideal sources at the core's collector levels, the subtractor's
+   zero level read 0.0998 V against the whole circuit's 0.0995 V, which is
+   0.35 dB of equivalent input at -30 dBm. The pair's base currents flow
+   through the 360 Ohm collector loads in the whole circuit and shift the
+   two sides differently. The bench now drives each collector from its
+   open-circuit level behind the core's output resistance, both from the
+   core bench, and agrees within 10 uV.
+
+11.3 Follower resistance counted twice
+   The subtractor's levels were read into the bench's 20 kOhm load, and the
+   model's output source sits behind the follower's 152 Ohm, so the model's
+   zero level came out 0.75 % low. The fitted levels are now raised to
+   their open-circuit values before the fit.
+
+11.4 Detector fit lost at the low end
+   The first fit of the detector law found a knee of 87 dBm and a power
+   exponent of -1330, because the core bench's readings still held the
+   0.1 mV static offset between REF and DET, which is a large share of the
+   -40 dBm step. The zero-input reading is now taken away from every level
+   before the fit, which then holds every point within 0.05 dB.

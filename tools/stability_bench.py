@@ -3,16 +3,12 @@
 # stability_bench.py loop breaks in the extracted core, then Tian probes
 # ============================================================================
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import brim_measure as measure
+import command_bench as bench
 from post_stability import margin_figures
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
 # Loops inside the drawn core
@@ -32,10 +28,6 @@ LOOPS = (
 )
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 # ----------------------------------------------------------------------------
@@ -120,27 +112,16 @@ alter @{inject}[acmag] = 0
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        measure.fail(f"{name} is not set")
-    return value
-
-
 def main():
     folder = measure.run_folder()
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    kit = Path(environment("PDK_ROOT"))
-    if not (kit / STDCELLS).is_file():
-        measure.fail(f"{kit / STDCELLS}: file not found")
+    netlist = Path(bench.environment("SIGNOFF_NETLIST")).read_text()
 
     # Bias loops broken in the extracted core
     (folder / "core_split.spice").write_text(
         split_gates(netlist, "brim_core", LOOPS))
 
     # The servo loop's probe lives in the subtractor's schematic
-    deck = (ROOT / "benches" / "stability.sp").read_text()
+    deck = (bench.ROOT / "benches" / "stability.sp").read_text()
     endings = [match.start() for match in re.finditer(r"^\.endc\s*$", deck,
                                                      re.M)]
     if len(endings) != 1:
@@ -148,28 +129,15 @@ def main():
     control = endings[0]
     blocks = "".join(loop_block(loop, net) for loop, net, _ in LOOPS)
     deck = deck[:control] + blocks + deck[control:]
-    title, body = deck.split("\n", 1)
-    includes = [header,
-                f".include {folder / 'core_split.spice'}",
-                f".include {ROOT / 'cells' / 'brim_sub.sp'}",
-                f".include {ROOT / 'cells' / 'brim_test.sp'}",
-                f".include {kit / STDCELLS}"]
-    (folder / "run.sp").write_text(title + "\n" + "\n".join(includes)
-                                   + "\n" + body)
+    header, _, stdcells = bench.cell_includes(folder)
+    includes = [header, folder / "core_split.spice",
+                bench.ROOT / "cells" / "brim_sub.sp",
+                bench.ROOT / "cells" / "brim_test.sp", stdcells]
+    bench.write_spiceinit(folder)
+    output = bench.ngspice(folder, "run", bench.assemble(deck, includes),
+                           timeout=600)
 
-    init = [f"osdi {kit}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi"
-            for name in OSDI]
-    init += ["set num_threads=1", "set ng_nomodcheck",
-             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error", run.stdout, re.M):
-        measure.fail(f"ngspice failed, see {folder / 'ngspice.log'}")
-
-    core = re.findall(r"^core_ua = (\S+)$", run.stdout, re.M)
+    core = re.findall(r"^core_ua = (\S+)$", output, re.M)
     if len(core) != 1:
         measure.fail("the core current is not printed once")
     files = [f"{loop}.tian" for loop, _, _ in LOOPS] + ["servo.tian"]

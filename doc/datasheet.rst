@@ -355,16 +355,47 @@ input whose response equals three times the rms output noise integrated
 from 1 kHz to 500 MHz, with the square-law response taken from a -35 dBm
 transient. The rows test_ratio_low and test_ratio_high give the lowest and
 the highest test ratio over corners and temperature, and section 9 treats
-their spread. The model row will read the Verilog-A model's agreement with
-the transistors once the model is built.
+their spread. The model row and the rows whose names begin with model_
+come from the Verilog-A model's bench at typical, which section 6.2
+describes.
 
-6.2 Model parameters and transfer error (to be added)
------------------------------------------------------
+6.2 Behavioural model
+---------------------
 
-This section is held for the Verilog-A model's figures, which do not exist
-yet. It will give the model's parameters, each taken from a block
-simulation at its corner, and the model's error on the 77 GHz transfer
-curve at typical against the transistors, in dB of equivalent input.
+Brim comes with a Verilog-A model, models/brim.va, for system simulation.
+It is an envelope model at the IP's pins and is compiled by OpenVAF for
+ngspice. The table below lists its pins.
+
+========  =========  ===============================================
+Pin       Direction  Meaning
+========  =========  ===============================================
+VCC, GND  supply     Supply, which carries the model's supply current
+RF_PWR    input      Available 77 GHz carrier power, 1 V per mW
+TEST_PWR  input      Available 1 GHz tone power at TEST_IN, 1 V per mW
+TEST_EN   input      Test enable, CMOS level of section 3
+OUT       output     Output, a source behind the follower's resistance
+========  =========  ===============================================
+
+The model holds the detector's law from the square law through the knee to
+a power law above it, each with a temperature exponent, the reference
+cell's cancellation, the pair's gain with its rise and its clip, the zero
+level, the collector's pole and the pair's and follower's pole, the
+follower's output resistance, the test path as a ratio of junction swings,
+and the supply current. Every parameter comes from three block benches of
+the model bench at typical (the core alone, the subtractor alone and the
+test path alone), and the whole circuit's transfer from -30 to -5 dBm is
+used only to compare. The model row of section 6.1 gives the worst
+difference in equivalent input over that transfer. The rows model_det_resp
+to model_test_gain hold its main parameters to their design tolerances.
+
+The model gives the response at the time the transfer rows read it, a few
+ns after a change of input. It leaves out the pair's and follower's
+thermal tail, which adds 3 % to a step over the following 200 ns, and it
+carries no mismatch, no noise and no 77 GHz input impedance. It is fitted
+at the typical corner only. Brim records outside the sign-off run hold the
+model's transfer from -40 to 0 dBm, its error after the 27 C calibration
+from -40 to 125 C, and its test ratio over temperature, with the run that
+made them.
 
 7. Typical curves
 =================

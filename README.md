@@ -2,7 +2,7 @@
 
 Brim is a 77 GHz transmit-power monitor IP for an automotive radar transceiver on IHP SG13G2. A common-base npn13G2 detector cell rectifies the carrier, and a matched reference cell carries the same bias with no signal. A degenerated HBT pair subtracts the two collector voltages, and an emitter follower drives the single-ended output, which rises with input power from -30 to -5 dBm. A translinear PTAT-squared generator biases the blocks from a 20 uA reference. A test gain stage lets a production tester, which cannot source 77 GHz, screen the monitor with a 1 GHz tone.
 
-This is the second step: the gain sits ahead of the pair, the corners and mismatch are closed on the whole circuit, and brim_core is drawn and extracted, so every row below is judged with the extracted core. The Verilog-A model and the two planted circuit faults are not built yet.
+This is the third step. The corners and mismatch are closed on the whole circuit, brim_core is drawn and extracted, and every row below is judged with the extracted core. A Verilog-A model fitted from block benches carries the full transfer and temperature sweeps, two planted circuit faults prove the rows that guard the bias law and the signal path, and doc/datasheet.rst gives the system designer's and the test engineer's view.
 
 ## 1. Blocks
 
@@ -42,7 +42,17 @@ brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device
 
 ![brim_core layout](doc/brim_core_layout.png)
 
-## 3. Results
+## 3. Model
+
+models/brim.va is a Verilog-A model of Brim at its pins, compiled by OpenVAF for ngspice. It is an envelope model: RF_PWR and TEST_PWR carry the available power of the 77 GHz carrier and of the 1 GHz tone as 1 V per mW, and TEST_EN, VCC, GND and OUT are the IP's pins. It holds the detector's law from the square law through the knee to a power law above it, each term with its temperature exponent, the reference cell's cancellation, the pair's gain with its rise and its clip, the zero level, the two poles of the collector and of the pair and follower, the follower's output resistance, the test path and the supply current. It is continuous-time only.
+
+The model bench, tools/model_bench.py, is one command bench that lists the three cells and simulates them through the corner's models and netlists. Three block benches under benches/model/ give every parameter: the core alone (the rectified step between REF and DET from -40 to 0 dBm at 27 C and from -35 to 0 dBm at -40 and 125 C, the bias currents, the collectors' source and pole), the subtractor alone (driven from the core's collector sources with the steps of the fitted law, at the transfer bench's timing, at three temperatures), and the test path alone (the 1 GHz junction swing for a -15 dBm tone against the -15 dBm carrier's). tools/model_fit.py fits them, OpenVAF compiles the model, and the fitted model then runs the transfer. The whole circuit's staircase from -30 to -5 dBm in 2.5 dB steps is run for the comparison only and never enters the fit. The bench prints model.err_db, the worst difference in equivalent input power, and the main parameters, each held by a project row to a design tolerance (model_det_resp, model_det_resp_x, model_pair_gain, model_pair_gain_x, model_zero, model_test_gain).
+
+The model gives the response at the time the transfer rows read it, a few ns after a change. It leaves out the pair's and follower's thermal tail, which adds 3 % to a step over the following 200 ns, mismatch, noise and the 77 GHz input impedance, and it is fitted at the typical corner only. `make model-records` fits it and runs the records that are too long for CI: the transfer from -40 to 0 dBm, the error after the 27 C calibration from -40 to 125 C in 5 C steps at -30, -15 and -5 dBm, and the test ratio over temperature. They are written to doc/model_records.md and doc/model/.
+
+Two planted circuit faults, each a patch in tests/faults/ that the sign-off command applies to a copy, prove that rows catch a designer's slip. In the first, the squarer's IPTAT2 feed is drawn 4 um wide instead of 8 um in both the schematic and the layout script, so LVS still matches; ITAIL doubles, the pair's tail loses twice its IPTAT2 share, and the model_pair_gain_x row must fail. In the second, DET and REF are swapped at the subtractor's inputs, and the function_tt row must fail. Brim has no clocked logic (TEST_EN is decoded by transistors), so it has no logic bench, logic fault or digital flow.
+
+## 4. Results
 
 The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics, in a whole run of .ci/run on a clean clone of the commit before this README's figures, with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). The sign-off command labels such mixed runs "schematic", and the table says "extracted core" for them. No figure comes from the model, which does not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
 
@@ -94,7 +104,7 @@ That .ci/run took 20.5 minutes on 8 cores and 128 CPU-minutes of user time, with
 
 Three records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), and the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads).
 
-## 4. Running it
+## 5. Running it
 
 The project needs these tools on the machine:
 
@@ -117,7 +127,7 @@ make check
 
 While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches and the crossing corners are in benches/design.toml, which CI never runs. Three records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp` and `make drift-sweep`.
 
-## 5. Layout of the project
+## 6. Layout of the project
 
 | Folder | Contents |
 |---|---|

@@ -78,13 +78,17 @@ def run_records(run):
     return folder
 
 
+# the files that a model bench run reads
+SOURCES = ("cells", "benches", "layout", "models", "tools", "signoff")
+
+
 def commit():
     def git(*arguments):
         return subprocess.run(["git", "-C", str(bench.ROOT), *arguments],
                               capture_output=True, text=True).stdout.strip()
     name = git("rev-parse", "--short", "HEAD") or "no commit"
-    if git("status", "--porcelain", "--untracked-files=no"):
-        name += " with changes that no commit holds"
+    if git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES):
+        name += " with changes to its sources that no commit holds"
     return name
 
 

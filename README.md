@@ -50,7 +50,7 @@ The model bench, tools/model_bench.py, is one command bench that lists the three
 
 The model gives the response at the time the transfer rows read it, a few ns after a change. It leaves out the pair's and follower's thermal tail, which adds 3 % to a step over the following 200 ns, mismatch, noise and the 77 GHz input impedance, and it is fitted at the typical corner only. `make model-records` fits it and runs the records that are too long for CI: the transfer from -40 to 0 dBm, the error after the 27 C calibration from -40 to 125 C in 5 C steps at -30, -15 and -5 dBm, and the test ratio over temperature. They are written to doc/model_records.md and doc/model/.
 
-Two planted circuit faults, each a patch in tests/faults/ that the sign-off command applies to a copy, prove that rows catch a designer's slip. In the first, the squarer's IPTAT2 feed is drawn 4 um wide instead of 8 um in both the schematic and the layout script, so LVS still matches; ITAIL doubles, the pair's tail loses twice its IPTAT2 share, and the model_pair_gain_x row must fail. In the second, DET and REF are swapped at the subtractor's inputs, and the function_tt row must fail. Brim has no clocked logic (TEST_EN is decoded by transistors), so it has no logic bench, logic fault or digital flow.
+Two planted circuit faults, each a patch in tests/faults/ that the sign-off command applies to a copy, prove that rows catch a designer's slip. In the first, the squarer's IPTAT2 feed is drawn 4 um wide instead of 8 um in both the schematic and the layout script, so LVS still matches; ITAIL nearly doubles, the pair's tail loses twice its IPTAT2 share, and the model_pair_gain_x row must fail. In the second, DET and REF are swapped at the subtractor's inputs, and the function_tt row must fail. Brim has no clocked logic (TEST_EN is decoded by transistors), so it has no logic bench, logic fault or digital flow.
 
 ## 4. Results
 

@@ -6,6 +6,7 @@ model core: detector and reference cells alone against power and temperature
 * cells ahead of this text. No subtractor or test block is present.
 
 .include benches/input_network.sp
+.include benches/model/sub_load.sp
 
 vcc        VCC     0       {vdd}
 
@@ -25,25 +26,11 @@ x_core     VCC 0 RF_E RF_RET IREF DET REF ITAIL IEF ITEST ISERVO brim_core
 * ----------------------------------------------------------------------------
 * Subtractor's input load
 * ----------------------------------------------------------------------------
-* DET and REF each carry two of the subtractor's 30 kOhm dividers (the
-* pair's and the replica's or its dummy), which take 2.4 % of the load's
-* current, so copies of them hang here behind zero-volt sources that read
-* their current. Their capacitors are left out, because only settled
-* levels are read.
+* Zero-volt sources read the current that the dividers draw, for the
+* collectors' Thevenin sources.
 v_det_load DET     D_LOAD  0
-xr_d1_top  D_LOAD  D1_MID  0     rppd     w=4u    l=140u
-xr_d1_mid  D1_MID  D1_BOT  0     rppd     w=4u    l=92u
-xr_d1_bot  D1_BOT  0       0     rhigh    w=4u    l=70u
-xr_d2_top  D_LOAD  D2_MID  0     rppd     w=4u    l=140u
-xr_d2_mid  D2_MID  D2_BOT  0     rppd     w=4u    l=92u
-xr_d2_bot  D2_BOT  0       0     rhigh    w=4u    l=70u
 v_ref_load REF     R_LOAD  0
-xr_r1_top  R_LOAD  R1_MID  0     rppd     w=4u    l=140u
-xr_r1_mid  R1_MID  R1_BOT  0     rppd     w=4u    l=92u
-xr_r1_bot  R1_BOT  0       0     rhigh    w=4u    l=70u
-xr_r2_top  R_LOAD  R2_MID  0     rppd     w=4u    l=140u
-xr_r2_mid  R2_MID  R2_BOT  0     rppd     w=4u    l=92u
-xr_r2_bot  R2_BOT  0       0     rhigh    w=4u    l=70u
+x_load     D_LOAD  R_LOAD  sub_load
 
 * ----------------------------------------------------------------------------
 * Bias outputs

@@ -6,6 +6,7 @@ model test path: 1 GHz junction swing against the tester's tone
 * cells ahead of this text. The subtractor is absent.
 
 .include benches/input_network.sp
+.include benches/model/sub_load.sp
 
 vcc        VCC     0       {vdd}
 v_en       TEST_EN 0       {vdig}
@@ -30,20 +31,9 @@ x_test     VCC 0 TEST_IN TEST_EN ITEST RF_RET DET REF brim_test
 * ----------------------------------------------------------------------------
 * Subtractor's input load and bias pins
 * ----------------------------------------------------------------------------
-* As in the core bench: two 30 kOhm dividers on each collector, and the
+* As in the core bench, the subtractor's dividers on the collectors, and the
 * bias outputs into sources at their pins' typical levels.
-xr_d1_top  DET     D1_MID  0     rppd     w=4u    l=140u
-xr_d1_mid  D1_MID  D1_BOT  0     rppd     w=4u    l=92u
-xr_d1_bot  D1_BOT  0       0     rhigh    w=4u    l=70u
-xr_d2_top  DET     D2_MID  0     rppd     w=4u    l=140u
-xr_d2_mid  D2_MID  D2_BOT  0     rppd     w=4u    l=92u
-xr_d2_bot  D2_BOT  0       0     rhigh    w=4u    l=70u
-xr_r1_top  REF     R1_MID  0     rppd     w=4u    l=140u
-xr_r1_mid  R1_MID  R1_BOT  0     rppd     w=4u    l=92u
-xr_r1_bot  R1_BOT  0       0     rhigh    w=4u    l=70u
-xr_r2_top  REF     R2_MID  0     rppd     w=4u    l=140u
-xr_r2_mid  R2_MID  R2_BOT  0     rppd     w=4u    l=92u
-xr_r2_bot  R2_BOT  0       0     rhigh    w=4u    l=70u
+x_load     DET     REF     sub_load
 
 v_itail    ITAIL   0       0.268
 v_ief      IEF     0       0.332

@@ -388,14 +388,16 @@ used only to compare. The model row of section 6.1 gives the worst
 difference in equivalent input over that transfer. The rows model_det_resp
 to model_test_gain hold its main parameters to their design tolerances.
 
-The model gives the response at the time the transfer rows read it, a few
-ns after a change of input. It leaves out the pair's and follower's
-thermal tail, which adds 3 % to a step over the following 200 ns, and it
-carries no mismatch, no noise and no 77 GHz input impedance. It is fitted
-at the typical corner only. Brim records outside the sign-off run hold the
-model's transfer from -40 to 0 dBm, its error after the 27 C calibration
-from -40 to 125 C, and its test ratio over temperature, with the run that
-made them.
+The model gives the response 2.5 to 4 ns after each level of a staircase
+like the transfer bench's, the time at which the transfer rows read it. It
+leaves out the pair's and follower's thermal tail, which adds 3 % to a
+step over the following 200 ns, and the test path's settling after TEST_EN
+rises, so it switches between modes at once. It carries no mismatch, no
+noise, no 77 GHz input impedance and no effect of the supply or IREF on the
+output. It is fitted at the typical corner only. Brim records outside the
+sign-off run, section 5, hold the model's transfer from -40 to 0 dBm, its
+error after the 27 C calibration from -40 to 125 C, its test ratio over
+temperature, and its agreement with the whole circuit at -40 and 125 C.
 
 7. Typical curves
 =================

@@ -101,9 +101,10 @@ def subtractor_curve(**changes):
 
 
 def test_subtractor_curve_fit_recovers_its_parameters():
-    found = fit.fit_subtractor_curve(*subtractor_curve())
+    found, miss = fit.fit_subtractor_curve(*subtractor_curve())
     for name, value in SUBTRACTOR.items():
         assert found[name] == pytest.approx(value, rel=0.02)
+    assert miss < 1e-4
 
 
 def test_subtractor_curve_must_start_at_zero_input():
@@ -112,19 +113,83 @@ def test_subtractor_curve_must_start_at_zero_input():
         fit.fit_subtractor_curve(step[5:], output[5:])
 
 
-def test_subtractor_fit_gives_the_gain_exponent_and_zero_law():
+def temperature_curves(**laws):
     curves = {}
-    for celsius, zero in ((-40, 0.098), (27, 0.1), (125, 0.103)):
+    for celsius, zero, top in ((-40, 0.098, 0.55), (27, 0.1, 0.62),
+                               (125, 0.103, 0.73)):
         kelvin = celsius + fit.KELVIN
-        gain = 2.0 * (kelvin / fit.T_FIT) ** 0.3
-        curves[kelvin] = subtractor_curve(sub_gain=gain, sub_zero=zero)
-    parameters, _ = fit.fit_subtractor(curves)
-    assert parameters["sub_gain_x"] == pytest.approx(0.3, abs=0.01)
+        log = math.log(kelvin / fit.T_FIT)
+        gain = 2.0 * math.exp(0.27 * log + 0.6 * log ** 2)
+        curves[kelvin] = subtractor_curve(sub_gain=gain, sub_zero=zero,
+                                          sub_top=top, **laws)
+    return curves
+
+
+def test_subtractor_fit_gives_the_gain_exponent_and_the_laws():
+    parameters, miss = fit.fit_subtractor(temperature_curves())
     assert parameters["sub_gain"] == pytest.approx(2.0, rel=0.01)
+    assert parameters["sub_gain_x"] == pytest.approx(0.27, abs=0.01)
+    assert parameters["sub_gain_xx"] == pytest.approx(0.6, abs=0.05)
     delta = 125 + fit.KELVIN - fit.T_FIT
     zero_125 = (parameters["sub_zero"] + parameters["sub_zero_1"] * delta
                 + parameters["sub_zero_2"] * delta ** 2)
+    top_m40 = (parameters["sub_top"] + parameters["sub_top_1"] * -67
+               + parameters["sub_top_2"] * 67 ** 2)
     assert zero_125 == pytest.approx(0.103, abs=1e-6)
+    assert top_m40 == pytest.approx(0.55, rel=0.02)
+    assert miss < 1e-3
+
+
+def test_subtractor_fit_refuses_a_curve_it_cannot_follow():
+    curves = temperature_curves()
+    step, output = curves[fit.T_FIT]
+    kinked = output + np.where(step > 0.1, 0.05, 0.0)
+    curves[fit.T_FIT] = (step, kinked)
+    with pytest.raises(measure.MeasureError):
+        fit.fit_subtractor(curves)
+
+
+def test_temperature_law_passes_through_three_points():
+    kelvins = [233.15, fit.T_FIT, 398.15]
+    value, slope, curvature = fit.temperature_law(kelvins, [1.0, 2.0, 5.0])
+    for kelvin, expected in zip(kelvins, (1.0, 2.0, 5.0)):
+        delta = kelvin - fit.T_FIT
+        assert value + slope * delta + curvature * delta ** 2 == \
+            pytest.approx(expected, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.temperature_law([fit.T_FIT, fit.T_FIT, 398.15], [1, 2, 3])
+
+
+# ----------------------------------------------------------------------------
+# Output and test path
+# ----------------------------------------------------------------------------
+
+def test_follower_resistance_leaves_the_bench_load_out():
+    omega = 2 * math.pi * 1e6
+    seen = 1 / (1 / 150 + 1 / 20e3 + 1j * omega * 1e-12)
+    assert fit.follower_resistance(seen, omega, 20e3, 1e-12) == \
+        pytest.approx(150, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        fit.follower_resistance(25e3, omega, 20e3, 0)
+
+
+def test_test_path_law_is_the_tone_over_the_carrier():
+    kelvins = (233.15, fit.T_FIT, 398.15)
+    test = {kelvin: 0.8 * (kelvin / fit.T_FIT) ** 0.2 for kelvin in kelvins}
+    carrier = {kelvin: 0.75 for kelvin in kelvins}
+    gain, exponent = fit.test_path_law(test, carrier)
+    assert gain == pytest.approx(0.8 / 0.75, rel=1e-9)
+    assert exponent == pytest.approx(0.2, abs=1e-6)
+    gain, exponent = fit.test_path_law(carrier, test)
+    assert gain == pytest.approx(0.75 / 0.8, rel=1e-9)
+    assert exponent == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_test_path_law_needs_both_swings_at_27_c():
+    kelvins = (233.15, 290.0, 398.15)
+    swing = {kelvin: 0.8 for kelvin in kelvins}
+    with pytest.raises(measure.MeasureError):
+        fit.test_path_law(swing, swing)
 
 
 # ----------------------------------------------------------------------------
@@ -145,6 +210,15 @@ def test_equivalent_error_has_the_sign_of_the_input_offset():
     assert errors == pytest.approx([-0.2, 0.5], abs=1e-6)
 
 
+def test_worst_is_the_largest_magnitude_in_either_order():
+    assert fit.worst([0.1, -0.4, 0.3]) == 1
+    assert fit.worst([0.3, -0.4, 0.1]) == 1
+    assert fit.worst([-0.2, 0.5]) == 1
+    assert fit.worst([0.5, -0.2]) == 0
+    with pytest.raises(measure.MeasureError):
+        fit.worst([])
+
+
 def test_equivalent_error_fails_outside_the_sweep():
     with pytest.raises(measure.MeasureError):
         fit.equivalent_error([-30], [0.05], MODEL_DBM, MODEL_OUT)
@@ -159,20 +233,36 @@ def test_equivalent_error_fails_on_a_falling_model():
 # Staircase
 # ----------------------------------------------------------------------------
 
-def staircase(levels, start=1e-9, dwell=2e-9, zero=0.1):
+def staircase(levels, start=1e-9, dwell=2e-9, zero=0.1, tau=0.1e-9):
+    """Levels that each settle from the one before with time constant
+    tau, so that a window read early lies well off the level."""
     end = start + dwell * len(levels)
     time = np.linspace(0, end, round(end / 1e-12) + 1)
     value = np.full_like(time, zero)
+    before = zero
     for number, level in enumerate(levels):
-        value[time > start + dwell * number + 0.5e-12] = zero + level
+        edge = start + dwell * number
+        after = time > edge
+        value[after] = (zero + level + (before - zero - level)
+                        * np.exp(-(time[after] - edge) / tau))
+        before = zero + level
     return time, value
 
 
-def test_staircase_means_reads_each_level():
+def test_staircase_means_reads_each_level_at_its_end():
     time, value = staircase([1e-3, 4e-3, 2e-3])
     zero, means = fit.staircase_means(time, value, 1e-9, 2e-9, 3, 0.75e-9)
     assert zero == pytest.approx(0.1, abs=1e-9)
-    assert means == pytest.approx([0.101, 0.104, 0.102], abs=1e-9)
+    assert means == pytest.approx([0.101, 0.104, 0.102], abs=1e-8)
+
+
+def test_staircase_means_are_not_the_settling_edge():
+    # read early, the second level would show the first one's value
+    time, value = staircase([1e-3, 4e-3, 2e-3], tau=0.25e-9)
+    _, means = fit.staircase_means(time, value, 1e-9, 2e-9, 3, 0.5e-9)
+    assert means[1] == pytest.approx(0.104, abs=2e-5)
+    early = measure.window_mean(time, value, 3e-9, 3.5e-9)
+    assert abs(early - 0.104) > 5e-4
 
 
 def test_staircase_means_fails_past_the_data():

@@ -197,9 +197,8 @@ def sub_bench(folder, includes, bias, detector):
     names, data = measure.read_waveform(folder / "sub_out.dat", "frequency")
     impedance = (column(names, data, "real(v(OUT))")
                  + 1j * column(names, data, "imag(v(OUT))"))
-    omega = 2 * math.pi * data[0, 0]
-    follower = float((1 / (1 / impedance[0] - 1 / LOAD_R
-                           - 1j * omega * LOAD_C)).real)
+    follower = fit.follower_resistance(impedance[0], 2 * math.pi * data[0, 0],
+                                       LOAD_R, LOAD_C)
     open_circuit = 1 + follower / LOAD_R
 
     curves = {}
@@ -243,14 +242,13 @@ def test_bench(folder, includes):
 # ----------------------------------------------------------------------------
 
 def parameters(core, detector, sub, test):
-    subtractor, _ = fit.fit_subtractor(sub["curves"])
+    subtractor, sub["miss"] = fit.fit_subtractor(sub["curves"])
 
-    ratios = {label: test[label] / core["swing"][label]
-              for label in TEMPERATURES}
-    logs = np.log([(celsius + fit.KELVIN) / fit.T_FIT
-                   for celsius in TEMPERATURES.values()])
-    values = np.log([ratios[label] / ratios["27"] for label in TEMPERATURES])
-    test_gain_x = float(np.sum(logs * values) / np.sum(logs ** 2))
+    kelvin = {label: celsius + fit.KELVIN
+              for label, celsius in TEMPERATURES.items()}
+    test_gain, test_gain_x = fit.test_path_law(
+        {kelvin[label]: test[label] for label in TEMPERATURES},
+        {kelvin[label]: core["swing"][label] for label in TEMPERATURES})
 
     card = dict(detector)
     card.update({name: value for name, value in subtractor.items()
@@ -261,7 +259,7 @@ def parameters(core, detector, sub, test):
         tau_det=core["pole"],
         tau_sub=sub["pole"],
         r_out=sub["output"],
-        test_gain=ratios["27"],
+        test_gain=test_gain,
         test_gain_x=test_gain_x,
         i_supply=core["supply"] + sub["supply"])
     return card
@@ -285,10 +283,8 @@ def main():
 
     # block benches
     core = core_bench(folder, [header, netlist])
-    detector, residual = fit.fit_detector(core["power"], core["kelvin"],
-                                          core["rectified"])
-    # the fit's worst residual, as dB of input power on the square law
-    detector_residual = float(np.max(np.abs(residual))) * 10 / math.log(10)
+    detector, detector_residual = fit.fit_detector(
+        core["power"], core["kelvin"], core["rectified"])
     sub = sub_bench(folder, [header, netlist], core["bias"], detector)
     test = test_bench(folder, [header, netlist])
     card = parameters(core, detector, sub, test)
@@ -311,7 +307,7 @@ def main():
                                  COMPARE)
     errors = fit.equivalent_error(levels(COMPARE), outputs, model_dbm,
                                   model_out)
-    worst = max(range(len(errors)), key=lambda number: abs(errors[number]))
+    worst = fit.worst(errors)
 
     return [
         ("err_db", abs(errors[worst])),
@@ -322,6 +318,7 @@ def main():
         ("det_knee_x", card["det_knee_x"]),
         ("det_law", card["det_law"]),
         ("det_fit_db", detector_residual),
+        ("sub_fit_pct", sub["miss"] * 100),
         ("pair_gain", card["sub_gain"]),
         ("pair_gain_x", card["sub_gain_x"]),
         ("zero_v", card["sub_zero"]),

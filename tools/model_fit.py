@@ -94,6 +94,9 @@ def thevenin(level, load_current, impedance):
 DETECTOR = ("det_resp", "det_resp_x", "det_knee", "det_knee_x",
             "det_sharp", "det_law")
 
+# worst miss of the law's fit, in dB of the rectified step
+DETECTOR_FIT_LIMIT_DB = 0.2
+
 
 def detector_law(parameters, power, kelvin):
     power = np.asarray(power, dtype=float)
@@ -133,7 +136,11 @@ def fit_detector(power, kelvin, rectified):
     fit = least_squares(residual, start)
     if not fit.success:
         measure.fail(f"detector fit failed: {fit.message}")
-    return unpack(fit.x), residual(fit.x)
+    miss = float(np.max(np.abs(residual(fit.x)))) * 10 / math.log(10)
+    if miss > DETECTOR_FIT_LIMIT_DB:
+        measure.fail(f"detector fit misses a step by {miss:.3g} dB, more "
+                     f"than {DETECTOR_FIT_LIMIT_DB} dB")
+    return unpack(fit.x), miss
 
 
 # ----------------------------------------------------------------------------
@@ -141,6 +148,12 @@ def fit_detector(power, kelvin, rectified):
 # ----------------------------------------------------------------------------
 # out = zero + u (1 + (|u|/top)^sharp)^(-1/sharp), with the drive
 # u = gain (x + rise rise_v ln cosh(x/rise_v)) for an input step x.
+
+SHAPE = ("sub_zero", "sub_top", "sub_rise", "sub_rise_v", "sub_sharp")
+
+# worst miss of a curve's fit, as a share of its swing plus 2 mV
+SUB_FIT_LIMIT = 0.02
+
 
 def log_cosh(value):
     value = np.abs(value)
@@ -157,9 +170,9 @@ def subtractor_transfer(parameters, step):
         1 + (np.abs(drive) / parameters["sub_top"]) ** sharp) ** (-1 / sharp)
 
 
-def fit_subtractor_curve(step, output, shape=None):
-    """Zero, gain and top of one temperature's curve. With no shape, the
-    rise, its width and the clip's sharpness are fitted too."""
+def fit_subtractor_curve(step, output):
+    """Every parameter of one temperature's curve, and the fit's worst
+    miss as a share of the swing plus 2 mV."""
     step, output = np.asarray(step, float), np.asarray(output, float)
     if len(step) < 10 or step[0] != 0:
         measure.fail("the subtractor curve must start at zero input")
@@ -167,69 +180,115 @@ def fit_subtractor_curve(step, output, shape=None):
     swing = output - zero
     if swing[-1] <= 0:
         measure.fail("the subtractor's output does not rise with input")
-    # relative weight, with 2 mV below which the weight stops growing
     weight = 1 / (np.abs(swing) + 2e-3)
     small = step <= 0.02
+    if small.sum() < 2:
+        measure.fail("the subtractor curve has no two points below 20 mV")
     gain_guess = float(np.polyfit(step[small], swing[small], 1)[0])
 
     def unpack(vector):
-        parameters = {"sub_zero": zero, "sub_gain": vector[0],
-                      "sub_top": math.exp(vector[1])}
-        if shape is None:
-            parameters.update(sub_rise=vector[2],
-                              sub_rise_v=math.exp(vector[3]),
-                              sub_sharp=math.exp(vector[4]))
-        else:
-            parameters.update(shape)
-        return parameters
+        return {"sub_zero": zero, "sub_gain": vector[0],
+                "sub_top": math.exp(vector[1]), "sub_rise": vector[2],
+                "sub_rise_v": math.exp(vector[3]),
+                "sub_sharp": math.exp(vector[4])}
 
     def residual(vector):
         return (subtractor_transfer(unpack(vector), step) - output) * weight
 
-    start = [gain_guess, math.log(max(swing[-1], 1e-3))]
-    if shape is None:
-        start += [0.1, math.log(0.02), math.log(4)]
+    start = [gain_guess, math.log(max(swing[-1], 1e-3)), 0.1,
+             math.log(0.02), math.log(4)]
     fit = least_squares(residual, start)
     if not fit.success:
         measure.fail(f"subtractor fit failed: {fit.message}")
-    return unpack(fit.x)
+    return unpack(fit.x), float(np.max(np.abs(residual(fit.x))))
+
+
+def temperature_law(kelvins, values):
+    """Value at T_FIT, slope and curvature of the parabola in T - T_FIT
+    through three points."""
+    if len(kelvins) != 3 or len(set(np.round(kelvins, 6))) != 3:
+        measure.fail("a temperature law needs three distinct temperatures")
+    curvature, slope, value = np.polyfit(np.asarray(kelvins) - T_FIT,
+                                         values, 2)
+    return float(value), float(slope), float(curvature)
 
 
 def fit_subtractor(curves):
     """Subtractor parameters from curves {kelvin: (step, output)} at 27 C
-    and two more temperatures, with the shape held at its 27 C fit."""
-    typical = [kelvin for kelvin in curves if abs(kelvin - T_FIT) < 1]
-    if len(typical) != 1 or len(curves) != 3:
+    and two more temperatures. Each curve is fitted whole, and each
+    parameter's law passes through its three values: the gain's as
+    ln(gain) in ln(T/T_FIT), so that sub_gain_x is the exponent at 27 C."""
+    if len(curves) != 3 or not any(abs(kelvin - T_FIT) < 1e-6
+                                   for kelvin in curves):
         measure.fail("the subtractor fit needs 27 C and two more temperatures")
-    base = fit_subtractor_curve(*curves[typical[0]])
-    shape = {name: base[name] for name in ("sub_rise", "sub_rise_v",
-                                           "sub_sharp")}
-    fits = {kelvin: (base if kelvin == typical[0]
-                     else fit_subtractor_curve(*curve, shape))
-            for kelvin, curve in curves.items()}
+    fits, misses = {}, {}
+    for kelvin, curve in curves.items():
+        fits[kelvin], misses[kelvin] = fit_subtractor_curve(*curve)
+        if misses[kelvin] > SUB_FIT_LIMIT:
+            measure.fail(f"subtractor fit at {kelvin - KELVIN:g} C misses by "
+                         f"{misses[kelvin]:.1%} of its swing, more than "
+                         f"{SUB_FIT_LIMIT:.0%}")
 
-    kelvins = np.array(sorted(fits))
-    offsets = kelvins - T_FIT
-    zeros = [fits[kelvin]["sub_zero"] for kelvin in kelvins]
-    tops = [fits[kelvin]["sub_top"] for kelvin in kelvins]
-    gains = [fits[kelvin]["sub_gain"] for kelvin in kelvins]
+    kelvins = sorted(fits)
+    parameters = {}
+    for name in SHAPE:
+        value, slope, curvature = temperature_law(
+            kelvins, [fits[kelvin][name] for kelvin in kelvins])
+        parameters.update({name: value, f"{name}_1": slope,
+                           f"{name}_2": curvature})
 
-    # zero level through all three, the others' laws from 27 C outwards
-    curvature, slope, _ = np.polyfit(offsets, zeros, 2)
-    top_slope = float(np.polyfit(offsets, np.array(tops) - base["sub_top"],
-                                 1)[0])
-    gain_x = float(np.sum(np.log(kelvins / T_FIT)
-                          * np.log(np.array(gains) / base["sub_gain"]))
-                   / np.sum(np.log(kelvins / T_FIT) ** 2))
-    parameters = dict(base)
-    parameters.update(sub_zero_1=float(slope), sub_zero_2=float(curvature),
-                      sub_top_1=top_slope, sub_gain_x=gain_x)
-    return parameters, fits
+    logs = np.log(np.array(kelvins) / T_FIT)
+    curvature, slope, value = np.polyfit(
+        logs, np.log([fits[kelvin]["sub_gain"] for kelvin in kelvins]), 2)
+    parameters.update(sub_gain=float(math.exp(value)),
+                      sub_gain_x=float(slope), sub_gain_xx=float(curvature))
+    return parameters, max(misses.values())
+
+
+# ----------------------------------------------------------------------------
+# Output and test path
+# ----------------------------------------------------------------------------
+
+def follower_resistance(impedance, omega, load_r, load_c):
+    """The follower's own output resistance, from the impedance at OUT
+    with the bench's load of load_r and load_c in parallel."""
+    own = 1 / impedance - 1 / load_r - 1j * omega * load_c
+    if abs(own) == 0 or (1 / own).real <= 0:
+        measure.fail("the output impedance leaves no positive resistance "
+                     "beside the bench's load")
+    return float((1 / own).real)
+
+
+def test_path_law(test_swing, carrier_swing):
+    """Test gain at 27 C, the tone's junction swing over the carrier's,
+    and its temperature exponent, from {kelvin: swing} of each."""
+    if set(test_swing) != set(carrier_swing) or len(test_swing) != 3:
+        measure.fail("the test path law needs both swings at the same "
+                     "three temperatures")
+    typical = [kelvin for kelvin in test_swing if abs(kelvin - T_FIT) < 1e-6]
+    if len(typical) != 1:
+        measure.fail("the test path law needs 27 C")
+    ratios = {kelvin: test_swing[kelvin] / carrier_swing[kelvin]
+              for kelvin in test_swing}
+    if min(ratios.values()) <= 0:
+        measure.fail("a junction swing is not positive")
+    logs = np.log(np.array(sorted(ratios)) / T_FIT)
+    values = np.log([ratios[kelvin] / ratios[typical[0]]
+                     for kelvin in sorted(ratios)])
+    return ratios[typical[0]], float(np.sum(logs * values)
+                                     / np.sum(logs ** 2))
 
 
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
+
+def worst(values):
+    """Index of the value farthest from zero, the first of equals."""
+    if len(values) == 0:
+        measure.fail("no values to pick the worst of")
+    return max(range(len(values)), key=lambda number: abs(values[number]))
+
 
 def equivalent_error(levels_dbm, outputs, model_dbm, model_outputs):
     """For each level, the model's input power that gives the transistors'

@@ -14,9 +14,11 @@ import numpy as np
 
 import brim_measure as measure
 import command_bench as bench
+import model_bench
 import model_fit as fit
 
 LEVELS = {"m30": -30.0, "m15": -15.0, "m5": -5.0}
+ENDS = {"m40": -40.0, "125": 125.0}
 TRANSFER = (-40.0, 0.0, 0.5)
 TONE_DBM = -15.0
 
@@ -82,6 +84,37 @@ def run_records(run):
 SOURCES = ("cells", "benches", "layout", "models", "tools", "signoff")
 
 
+def compare_ends(run, folder):
+    """The whole circuit's staircase at each temperature end, run as the
+    model bench runs it at 27 C, against the model's sweep there."""
+    header = (run / "header.spice").read_text()
+    if len(re.findall(r"^\.temp\s+\S+$", header, re.M)) != 1:
+        measure.fail(f"{run / 'header.spice'}: no single .temp line")
+    deck = (bench.ROOT / "benches" / "model" / "compare.sp").read_text()
+    rows, worst = [], {}
+    for label, celsius in ENDS.items():
+        end = folder / f"compare_{label}"
+        end.mkdir(exist_ok=True)
+        (end / "header.spice").write_text(re.sub(
+            r"^\.temp\s+\S+$", f".temp {celsius:g}", header, flags=re.M))
+        bench.write_spiceinit(end)
+        bench.ngspice(end, "compare", bench.assemble(
+            deck, [end / "header.spice", run / "cells.spice",
+                   bench.kit() / bench.STDCELLS]))
+        names, data = measure.read_waveform(end / "compare.dat", "time")
+        _, outputs = model_bench.staircase_means(
+            data[:, 0], model_bench.column(names, data, "v(OUT)"),
+            model_bench.COMPARE)
+        model_dbm, model_out = sweep(folder, f"records_transfer_{label}.dat",
+                                     "v-sweep")
+        levels = model_bench.levels(model_bench.COMPARE)
+        errors = fit.equivalent_error(levels, outputs, model_dbm, model_out)
+        worst[celsius] = (levels[fit.worst(errors)], errors[fit.worst(errors)])
+        rows += [(celsius, level, output, error) for level, output, error
+                 in zip(levels, outputs, errors)]
+    return rows, worst
+
+
 def commit():
     def git(*arguments):
         return subprocess.run(["git", "-C", str(bench.ROOT), *arguments],
@@ -129,7 +162,7 @@ def records(run, out):
         outputs[label] = values
         errors = calibrated_errors(calibration_dbm, calibration_out, level,
                                    values)
-        worst[level] = max(errors, key=abs)
+        worst[level] = errors[fit.worst(errors)]
         rows += [(celsius, level, value, error) for celsius, value, error
                  in zip(temperature, values, errors)]
 
@@ -137,17 +170,20 @@ def records(run, out):
     _, test_on = sweep(folder, "records_test_on.dat", "temp-sweep")
     ratios = test_ratios(zero, outputs["m15"], test_zero, test_on)
     transfer = transfer_points(calibration_dbm, calibration_out, *TRANSFER)
+    ends, ends_worst = compare_ends(run, folder)
 
     out.mkdir(parents=True, exist_ok=True)
+    write_csv(out / "ends.csv",
+              ("temp_c", "level_dbm", "transistor_v", "error_db"), ends)
     write_csv(out / "transfer.csv", ("level_dbm", "out_v"), transfer)
     write_csv(out / "temperature.csv",
               ("temp_c", "level_dbm", "out_v", "error_db"), rows)
     write_csv(out / "test_ratio.csv", ("temp_c", "ratio_db"),
               list(zip(temperature, ratios)))
-    return transfer, worst, list(zip(temperature, ratios))
+    return transfer, worst, list(zip(temperature, ratios)), ends_worst
 
 
-def summary(run, transfer, worst, ratios, figures):
+def summary(run, transfer, worst, ratios, figures, ends_worst):
     lines = [
         "# Model records",
         "",
@@ -175,6 +211,15 @@ def summary(run, transfer, worst, ratios, figures):
               "", "| Input (dBm) | Worst error (dB) |", "|---|---|"]
     lines += [f"| {level:g} | {error:+.3f} |" for level, error
               in sorted(worst.items())]
+    lines += ["", "## Model against the transistors at the temperature ends",
+              "", "The whole circuit's staircase from -30 to -5 dBm, run as "
+              "the model bench runs it at 27 C, against the model's "
+              "transfer at the same temperature. The worst difference in "
+              "equivalent input:", "",
+              "| Temperature (C) | Worst error (dB) | At (dBm) |",
+              "|---|---|---|"]
+    lines += [f"| {celsius:g} | {error:+.3f} | {level:g} |"
+              for celsius, (level, error) in sorted(ends_worst.items())]
     lines += ["", "## Test ratio over temperature", "",
               f"Tone and carrier both at {TONE_DBM:g} dBm.", "",
               "| Temperature (C) | Ratio (dB) |", "|---|---|"]
@@ -193,9 +238,9 @@ def main():
     run = Path(arguments.run).resolve()
     try:
         figures = bench_figures(run)
-        transfer, worst, ratios = records(run, Path(arguments.out))
+        transfer, worst, ratios, ends = records(run, Path(arguments.out))
         Path(arguments.summary).write_text(
-            summary(run, transfer, worst, ratios, figures))
+            summary(run, transfer, worst, ratios, figures, ends))
     except measure.MeasureError as error:
         print(f"model_records.py: {error}", file=sys.stderr)
         sys.exit(1)

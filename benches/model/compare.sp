@@ -2,10 +2,10 @@ model compare: whole circuit's 77 GHz transfer, for the comparison only
 * ============================================================================
 * compare.sp         whole-circuit staircase, -30 to -5 dBm
 * ============================================================================
-* Run by tools/model_bench.py after the fit. Its levels are compared with
-* the model and never enter the fit. The levels and reading windows are
-* those of the transfer bench, at every second of its 1 dB levels plus
-* -5 dBm.
+* Run by tools/model_bench.py after the fit, and by tools/model_records.py
+* at the temperature ends. Its levels are compared with the model and never
+* enter the fit. It spans the transfer rows' -30 to -5 dBm in 2.5 dB steps,
+* with the transfer bench's level length and reading window.
 
 .include cells/brim.sp
 .include benches/input_network.sp

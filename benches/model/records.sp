@@ -40,6 +40,17 @@ dc v_rf_dbm -45 5 0.05
 wrdata records_transfer.dat v(OUT)
 destroy all
 
+* the same sweep at the ends, for the comparison with the transistors
+option temp=-40
+dc v_rf_dbm -45 5 0.05
+wrdata records_transfer_m40.dat v(OUT)
+destroy all
+option temp=125
+dc v_rf_dbm -45 5 0.05
+wrdata records_transfer_125.dat v(OUT)
+destroy all
+option temp=27
+
 * ----------------------------------------------------------------------------
 * Levels over temperature, -40 to 125 C in 5 C steps
 * ----------------------------------------------------------------------------

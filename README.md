@@ -48,7 +48,7 @@ models/brim.va is a Verilog-A model of Brim at its pins, compiled by OpenVAF for
 
 The model bench, tools/model_bench.py, is one command bench that lists the three cells and simulates them through the corner's models and netlists. Three block benches under benches/model/ give every parameter: the core alone (the rectified step between REF and DET from -40 to 0 dBm at 27 C and from -35 to 0 dBm at -40 and 125 C, the bias currents, the collectors' source and pole), the subtractor alone (driven from the core's collector sources with the steps of the fitted law, at the transfer bench's timing, at three temperatures), and the test path alone (the 1 GHz junction swing for a -15 dBm tone against the -15 dBm carrier's). tools/model_fit.py fits them, OpenVAF compiles the model, and the fitted model then runs the transfer. The whole circuit's staircase from -30 to -5 dBm in 2.5 dB steps is run for the comparison only and never enters the fit. The bench prints model.err_db, the worst difference in equivalent input power, and the main parameters, each held by a project row to a design tolerance (model_det_resp, model_det_resp_x, model_pair_gain, model_pair_gain_x, model_zero, model_test_gain).
 
-The model gives the response at the time the transfer rows read it, a few ns after a change. It leaves out the pair's and follower's thermal tail, which adds 3 % to a step over the following 200 ns, mismatch, noise and the 77 GHz input impedance, and it is fitted at the typical corner only. `make model-records` fits it and runs the records that are too long for CI: the transfer from -40 to 0 dBm, the error after the 27 C calibration from -40 to 125 C in 5 C steps at -30, -15 and -5 dBm, and the test ratio over temperature. They are written to doc/model_records.md and doc/model/.
+The model gives the response 2.5 to 4 ns after each level of a staircase like the transfer bench's, the time at which the transfer rows read it. It leaves out the pair's and follower's thermal tail, which adds 3 % to a step over the following 200 ns, the test path's settling after TEST_EN rises (up to 90 ns), the 1 GHz ripple at OUT in test mode, mismatch, noise, the 77 GHz input impedance, the supply's and IREF's effect on the output, and the test block's load on the collectors' pole. It is fitted at the typical corner only, at -40, 27 and 125 C, and each of the subtractor's terms follows a law through its values at those three temperatures. `make model-records` fits it and runs the records that are too long for CI: the transfer from -40 to 0 dBm, the error after the 27 C calibration from -40 to 125 C in 5 C steps at -30, -15 and -5 dBm, the test ratio over temperature, and the whole circuit's transfer at -40 and 125 C against the model's. They are written to doc/model_records.md and doc/model/, and doc/records.rst, section 5, discusses them.
 
 Two planted circuit faults, each a patch in tests/faults/ that the sign-off command applies to a copy, prove that rows catch a designer's slip. In the first, the squarer's IPTAT2 feed is drawn 4 um wide instead of 8 um in both the schematic and the layout script, so LVS still matches; ITAIL nearly doubles, the pair's tail loses twice its IPTAT2 share, and the model_pair_gain_x row must fail. In the second, DET and REF are swapped at the subtractor's inputs, and the function_tt row must fail. Brim has no clocked logic (TEST_EN is decoded by transistors), so it has no logic bench, logic fault or digital flow.
 

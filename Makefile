@@ -105,15 +105,22 @@ drift-sweep: layout
 	$(call record,drift_sweep,drift_sweep,tt slow_cold fast_hot,--samples $(SAMPLES))
 
 # The model bench fits the model at typical, and the fitted model then runs
-# the full transfer, the temperature sweep and the test ratio.
+# the full transfer, the temperature sweep and the test ratio. The bench's
+# commit is taken before it runs.
+MODEL_SOURCES = cells benches layout models tools signoff
+
 model-records: layout
 	rm -rf build/records/model && mkdir -p build/records
+	{ git rev-parse --short HEAD | tr -d '\n'; \
+	  git status --porcelain --untracked-files=no -- $(MODEL_SOURCES) | grep -q . \
+	    && echo " with changes to its sources that no commit holds" || echo; \
+	} > build/records/model.commit
 	signoff sim $(CONFIG) model --corner tt --out build/records/model \
 	  > build/records/model.log 2>&1
 	if grep -qi "error\|gave no value" build/records/model.log; then \
 	  cat build/records/model.log; exit 1; fi
 	$(PYTHON) tools/model_records.py build/records/model/spec/model/tt doc/model \
-	  --summary doc/model_records.md
+	  --summary doc/model_records.md --commit "$$(cat build/records/model.commit)"
 
 clean:
 	rm -rf build

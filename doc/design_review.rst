@@ -309,3 +309,97 @@ and what was done.
      - One sixth of IPTAT2 now sets the tail's law, so an IPTAT2 mirror
        slip moves the tail, the pair's gain and the standing drop.
      - transfer and drift rows.
+
+5. Review of the model and the circuit faults
+=============================================
+
+The model, its bench, its rows and the two circuit faults were given to a
+fresh reviewer with the specification, the plan and one run of the model
+bench at typical. The reviewer read the files, reran the core's bias
+points and the subtractor bench with the IPTAT2 slip planted in a copy of
+the netlist, ran the function bench with DET and REF swapped, and ran the
+whole circuit's comparison staircase and the model at -40 and 125 C. The
+table gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - M1
+     - The pending list still named the model and both faults as not
+       built, and the README said that no figure came from the model.
+     - Blocks sign-off
+     - Both were renewed with the model.
+     - signoff/pending; README.
+   * - M2
+     - The model's temperature behaviour was never compared with the
+       transistors: 0.36 dB of equivalent input at -40 C (-22.5 dBm) and
+       0.34 dB at 125 C (-10 dBm), against 0.11 dB at 27 C.
+     - Wrong figure
+     - The model records run the whole circuit's staircase at -40 and
+       125 C against the model (doc/records.rst, section 5).
+     - make model-records.
+   * - M3
+     - The subtractor's shape was held at its 27 C fit at the temperature
+       ends, where the fit missed the bench by 21 mV at -5 dBm (-40 C), and
+       only the fitter's own success flag was checked.
+     - Wrong figure
+     - Every curve is now fitted whole at each temperature, each term
+       follows a law through its three values (the gain's as an exponent
+       at 27 C with its change), and a fit that misses a curve by more
+       than 2 % of its swing, or the detector's steps by more than 0.2 dB,
+       fails the bench.
+     - model row; model_pair_gain_x row.
+   * - M4
+     - The staircase test used flat levels, so reading each window right
+       after its edge passed. The worst picks, the printed-line reader,
+       the level geometry, the follower's resistance, the test path's
+       ratio and the records' arithmetic had no tests.
+     - Blocks the test rule
+     - Tests with settling levels, worst picks in both orders, and
+       missing or garbled input for each.
+     - tests/test_model_fit.py, tests/test_model_bench.py.
+   * - M5
+     - TEST_EN high blanked the carrier in the model. TEST_EN switches at
+       once, the output does not depend on VCC, and there is no IREF pin.
+     - Wrong figure for system use
+     - The carrier's and the tone's powers now add in test mode. The
+       other three stand as stated limits of the model.
+     - README, section 3; datasheet, section 6.2.
+   * - M6
+     - "At the time the transfer rows read it" is inexact: the subtractor
+       bench reaches -5 dBm after 60 ns of its staircase, the transfer
+       bench after 110 ns, and the settled response is 3 % higher.
+     - Misleading text
+     - The texts now say that the model gives the response 2.5 to 4 ns
+       after each level of a staircase like the transfer bench's, and
+       that the thermal tail is left out.
+     - README, section 3.
+   * - M7
+     - The model bench takes about 7.8 CPU-minutes, and the IPTAT2 fault
+       reruns all of it, although that slip needs only the bias points and
+       the subtractor bench.
+     - Costs CPU budget
+     - Kept whole, because the slip must move a figure that the model
+       bench itself prints through its block benches. The whole CI's CPU
+       time stands in the README.
+     - .ci/run.
+   * - M8
+     - The rows' words claimed more than they held: a 10 % band against a
+       3.7 % corner margin, 0.2 dB where 0.13 to 0.15 dB is right, an
+       open-circuit zero level read as OUT's, and a budget cited as the
+       plan's.
+     - Misleading text
+     - The words now state each band's basis as computed.
+     - signoff/brim.toml.
+   * - M9
+     - A wrong comment on the comparison's levels, a header that called
+       every parameter fitted, and a default responsivity 1000 times off.
+     - Minor
+     - Corrected.
+     - benches/model/compare.sp; models/brim.va.

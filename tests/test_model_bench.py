@@ -67,8 +67,18 @@ SWEEP_OUT = 0.1 + 0.01 * (SWEEP_DBM + 45)
 def test_calibrated_errors_read_through_the_27_c_curve():
     # outputs that the 27 C curve gives at -14.5 and -15.3 dBm
     outputs = [0.1 + 0.01 * 30.5, 0.1 + 0.01 * 29.7]
-    errors = records.calibrated_errors(SWEEP_DBM, SWEEP_OUT, -15.0, outputs)
+    errors, bounds = records.calibrated_errors(SWEEP_DBM, SWEEP_OUT, -15.0,
+                                               outputs)
     assert errors == pytest.approx([0.5, -0.3], abs=1e-6)
+    assert bounds == ["", ""]
+
+
+def test_calibrated_errors_bound_an_output_beyond_the_curve():
+    outputs = [0.7, 0.05]
+    errors, bounds = records.calibrated_errors(SWEEP_DBM, SWEEP_OUT, -5.0,
+                                               outputs)
+    assert errors == pytest.approx([10.0, -40.0], abs=1e-6)
+    assert bounds == ["at least", "at most"]
 
 
 def test_test_ratios_put_the_tone_over_the_carrier():

@@ -29,9 +29,18 @@ TONE_DBM = -15.0
 
 def calibrated_errors(calibration_dbm, calibration_out, level, outputs):
     """Equivalent-input error of each output at level, read through the
-    27 C transfer curve, which stands for the one calibration."""
-    return fit.equivalent_error([level] * len(outputs), outputs,
-                                calibration_dbm, calibration_out)
+    27 C transfer curve, which stands for the one calibration, with a
+    bound: an output beyond the curve's ends reads as that end, and its
+    error is then a least ("at least") or a greatest ("at most") value."""
+    low, high = calibration_out[0], calibration_out[-1]
+    errors, bounds = [], []
+    for output in outputs:
+        inside = min(max(output, low), high)
+        errors += fit.equivalent_error([level], [inside], calibration_dbm,
+                                       calibration_out)
+        bounds.append("at least" if output > high else
+                      "at most" if output < low else "")
+    return errors, bounds
 
 
 def test_ratios(zero, rf_on, test_zero, test_on):
@@ -80,7 +89,7 @@ def run_records(run):
     return folder
 
 
-# the files that a model bench run reads
+# the files that a model bench run reads, as the Makefile's MODEL_SOURCES
 SOURCES = ("cells", "benches", "layout", "models", "tools", "signoff")
 
 
@@ -143,7 +152,8 @@ def bench_figures(run):
 
 def write_csv(path, header, rows):
     lines = [",".join(header)]
-    lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
+    lines += [",".join(value if isinstance(value, str) else f"{value:.6g}"
+                       for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -160,11 +170,13 @@ def records(run, out):
         if not np.allclose(temps, temperature):
             measure.fail(f"records_{label}.dat: other temperatures")
         outputs[label] = values
-        errors = calibrated_errors(calibration_dbm, calibration_out, level,
-                                   values)
-        worst[level] = errors[fit.worst(errors)]
-        rows += [(celsius, level, value, error) for celsius, value, error
-                 in zip(temperature, values, errors)]
+        errors, bounds = calibrated_errors(calibration_dbm, calibration_out,
+                                           level, values)
+        number = fit.worst(errors)
+        worst[level] = (errors[number], bounds[number])
+        rows += [(celsius, level, value, error, bound) for
+                 celsius, value, error, bound
+                 in zip(temperature, values, errors, bounds)]
 
     _, test_zero = sweep(folder, "records_test_zero.dat", "temp-sweep")
     _, test_on = sweep(folder, "records_test_on.dat", "temp-sweep")
@@ -177,13 +189,13 @@ def records(run, out):
               ("temp_c", "level_dbm", "transistor_v", "error_db"), ends)
     write_csv(out / "transfer.csv", ("level_dbm", "out_v"), transfer)
     write_csv(out / "temperature.csv",
-              ("temp_c", "level_dbm", "out_v", "error_db"), rows)
+              ("temp_c", "level_dbm", "out_v", "error_db", "bound"), rows)
     write_csv(out / "test_ratio.csv", ("temp_c", "ratio_db"),
               list(zip(temperature, ratios)))
     return transfer, worst, list(zip(temperature, ratios)), ends_worst
 
 
-def summary(run, transfer, worst, ratios, figures, ends_worst):
+def summary(run, transfer, worst, ratios, figures, ends_worst, bench_commit):
     lines = [
         "# Model records",
         "",
@@ -207,10 +219,12 @@ def summary(run, transfer, worst, ratios, figures, ends_worst):
     lines += ["", "## Error after the 27 C calibration, -40 to 125 C", "",
               "Each level's output at each temperature is read through the "
               "27 C transfer curve, which stands for the one offset and gain "
-              "calibration. The worst error over the sweep at each level:",
+              "calibration. An output above the curve's top at +5 dBm "
+              "gives only a least error. The worst error over the sweep "
+              "at each level:",
               "", "| Input (dBm) | Worst error (dB) |", "|---|---|"]
-    lines += [f"| {level:g} | {error:+.3f} |" for level, error
-              in sorted(worst.items())]
+    lines += [f"| {level:g} | {bound + ' ' if bound else ''}{error:+.3f} |"
+              for level, (error, bound) in sorted(worst.items())]
     lines += ["", "## Model against the transistors at the temperature ends",
               "", "The whole circuit's staircase from -30 to -5 dBm, run as "
               "the model bench runs it at 27 C, against the model's "
@@ -234,13 +248,16 @@ def main():
     parser.add_argument("out", help="folder for the CSV records")
     parser.add_argument("--summary", required=True,
                         help="Markdown summary to write")
+    parser.add_argument("--commit", required=True,
+                        help="commit of the model bench's run")
     arguments = parser.parse_args()
     run = Path(arguments.run).resolve()
     try:
         figures = bench_figures(run)
         transfer, worst, ratios, ends = records(run, Path(arguments.out))
         Path(arguments.summary).write_text(
-            summary(run, transfer, worst, ratios, figures, ends))
+            summary(run, transfer, worst, ratios, figures, ends,
+                    arguments.commit))
     except measure.MeasureError as error:
         print(f"model_records.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -110,8 +110,9 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at every corner, runs DRC, LVS and extraction of the drawn core, and judges each figure against the specification. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+- OpenVAF, which compiles the Verilog-A model for ngspice.
 - The kit's KLayout Python in `$PYTHON_EXE`, whose PCells draw the core's devices.
-- Python 3 with the packages in requirements.txt (gdstk, matplotlib, numpy, pytest), and make.
+- Python 3 with the packages in requirements.txt (gdstk, matplotlib, numpy, scipy, pytest), and make.
 
 The main job, the drawn core and then the whole sign-off of every bench at every corner:
 
@@ -125,7 +126,7 @@ The tests, the unit tests of the measurement code and then the whole sign-off of
 make check
 ```
 
-While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches and the crossing corners are in benches/design.toml, which CI never runs. Three records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp` and `make drift-sweep`.
+While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches and the crossing corners are in benches/design.toml, which CI never runs. Four records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp`, `make drift-sweep` and `make model-records`. `make datasheet` writes the datasheet's tables and curves in doc/ from the last sign-off run in build/signoff/brim/spec and the model records.
 
 ## 6. Layout of the project
 
@@ -133,8 +134,9 @@ While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at on
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the core's layout script, its device export and its plot |
-| benches/ | one ngspice deck a bench, the input network, the shared fixture, block benches and the design configuration |
-| tools/ | post scripts that turn bench output into figures, the stability command, the results table and the sizing tables |
-| tests/ | unit tests of tools/, their cases, and the planted layout fault |
+| models/ | the Verilog-A model |
+| benches/ | one ngspice deck a bench, the input network, the shared fixture, block benches, the model bench's block decks and the design configuration |
+| tools/ | post scripts that turn bench output into figures, the stability and model commands, the model fit and records, the results table, the datasheet generator and the sizing tables |
+| tests/ | unit tests of tools/, their cases, and the planted layout and circuit faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the change note, the design review, the failure log, the records and the core's plot |
+| doc/ | the datasheet with its curves, the change note, the design review, the failure log, the records and the core's plot |

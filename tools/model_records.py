@@ -203,8 +203,10 @@ def summary(run, transfer, worst, ratios, figures, ends_worst, bench_commit):
         "model --corner tt` (typical corner, extracted core, other blocks "
         "schematic) fits the Verilog-A model, then "
         "`tools/model_records.py` runs the fitted model. Every figure below "
-        f"comes from the model, fitted in a run at commit {commit()}. The "
-        "CSV files beside this one hold every point.",
+        f"comes from the model, fitted in a run at commit {bench_commit} "
+        f"and run by the records at commit {commit()}, except the whole "
+        "circuit's transfer at the temperature ends, which the records ran "
+        "on transistors. The CSV files beside this one hold every point.",
         "",
         "## Model bench figures",
         "",

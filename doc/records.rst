@@ -97,29 +97,38 @@ the first circuit and are decided here against the kit's own limits of
 `make model-records` runs the model bench at typical (the same command
 bench that sign-off runs, through `signoff sim`), which fits the Verilog-A
 model from its block benches, and then runs the fitted model through
-benches/model/records.sp. The tables in doc/model_records.md and the CSV
-files under doc/model/ are generated and name the commit of the run. Every
-figure in them comes from the model, not from transistors.
+benches/model/records.sp. It also runs the whole circuit's comparison
+staircase at -40 and 125 C on transistors. The tables in
+doc/model_records.md and the CSV files under doc/model/ are generated and
+name the commits of both runs. Every other figure in them comes from the
+model.
+
+At the temperature ends the model follows the whole circuit within
+0.08 dB of equivalent input from -30 to -12.5 dBm. At 125 C it reads
+0.21 dB high at -7.5 dBm and 0.53 dB high at -5 dBm, where the pair
+compresses and the subtractor's clip law, fitted at three temperatures,
+is least exact.
 
 The error after the 27 C calibration reads each level's output at each
 temperature through the model's 27 C transfer curve. At -15 dBm it agrees
 with the drift sweep's nominal transistors at typical (section 3) within
-0.26 dB at every temperature that both read, as the table below shows.
+0.08 dB at every temperature that both read, as the table below shows.
 The model leaves out mismatch, so it gives no figure for the drift row.
 
 ===============================  =======  ======  ======  ======
 -15 dBm error after calibration  -40 C    0 C     85 C    125 C
 ===============================  =======  ======  ======  ======
-Model, typical                   -0.58    -0.20   +0.33   +0.51
+Model, typical                   -0.41    -0.16   +0.40   +0.73
 Transistors, tt, drift sweep     -0.42    -0.17   +0.48   +0.77
 ===============================  =======  ======  ======  ======
 
-At -30 dBm the model's error stays within 0.22 dB over the whole range.
-At -5 dBm it runs from -1.56 dB at -40 C to +3.97 dB at 125 C, because
-the detector's amplitude law and the pair's gain both rise with
-temperature there and the 27 C curve flattens towards its clip. The
-specification holds the drift at -15 dBm only, and no transistor bench
-reads -5 dBm away from its corner's temperature, so this figure stands
-unverified on transistors. The model's test ratio runs from -0.19 dB at
--40 C to -0.49 dB at 125 C, against -0.04 dB at 27 C on the transistors
-at typical.
+At -30 dBm the model's error stays within 0.53 dB over the whole range.
+At -5 dBm the output at 125 C lies above the 27 C curve's top at +5 dBm,
+so the calibration cannot read it at all: the detector's amplitude law and
+the pair's gain both rise with temperature there, and the 27 C curve
+flattens towards its clip. The records give that error as at least
+10 dB. The specification holds the drift at -15 dBm only, and no
+transistor bench reads -5 dBm away from its corner's temperature except
+this record's comparison at 125 C. The model's test ratio runs from
+-0.18 dB at -40 C to -0.49 dB at 125 C, against -0.04 dB at 27 C on the
+transistors at typical.

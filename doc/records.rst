@@ -130,5 +130,5 @@ flattens towards its clip. The records give that error as at least
 10 dB. The specification holds the drift at -15 dBm only, and no
 transistor bench reads -5 dBm away from its corner's temperature except
 this record's comparison at 125 C. The model's test ratio runs from
--0.18 dB at -40 C to -0.49 dB at 125 C, against -0.04 dB at 27 C on the
+-0.18 dB at -40 C to -0.51 dB at 125 C, against -0.04 dB at 27 C on the
 transistors at typical.

@@ -156,3 +156,19 @@ def test_source_replaces_the_run_labels_only_where_run(tmp_path):
                     label="extracted core")
     assert "| rise | <= 2 ns | 1.2 | not run | not run | extracted core |" in text
     assert "| slope | >= 0.7 | not run | not run | not run | none |" in text
+
+
+def test_model_bench_rows_come_from_the_model(tmp_path):
+    limits = write(tmp_path, "limits.toml", LIMITS + '''
+[[spec]]
+name = "model"
+figure = "model.err_db"
+max = 0.5
+corners = ["tt"]
+''')
+    table = write(tmp_path, "values.csv", HEADER + "rise,tt,1.2,ns,schematic\n"
+                  + "model,tt,0.11,dB,schematic\n")
+    text = rt.table(rt.read_rows([limits]), rt.read_values(table),
+                    label="extracted core")
+    assert "| model | <= 0.5 | 0.11 | not run | not run | model |" in text
+    assert "| rise | <= 2 ns | 1.2 | not run | not run | extracted core |" in text

@@ -10,6 +10,9 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
+# rows whose figure the model bench prints are the model's
+MODEL_BENCH = "model."
+
 
 class TableError(Exception):
     pass
@@ -106,6 +109,8 @@ def table(rows, values, corners=CORNERS, label=None, only_run=False):
         origin = ", ".join(sorted(sources)) or "none"
         if label and sources:
             origin = label
+        if sources and row.get("figure", "").startswith(MODEL_BENCH):
+            origin = "model"
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {origin} |")
     return "\n".join(lines)
 

@@ -466,3 +466,24 @@ extracted and the other blocks as schematics.
    0.1 mV static offset between REF and DET, which is a large share of the
    -40 dBm step. The zero-input reading is now taken away from every level
    before the fit, which then holds every point within 0.05 dB.
+
+11.5 Model 0.36 dB off at -40 C
+   With the subtractor's shape (its gain rise and clip) held at the 27 C
+   fit, the fits at -40 and 125 C missed their own bench by 21 and 18 mV
+   near -5 dBm, and the model read 0.36 dB of equivalent input away from
+   the whole circuit at -40 C and 0.34 dB at 125 C. The pair's gain also
+   follows no single power of temperature: it is 2.9 % under the 27 C
+   value at -40 C and 13 % over at 125 C. Each temperature's curve is now
+   fitted whole, each term follows a law through its three values, and a
+   fit that misses by more than 2 % of its swing fails the bench. The
+   model then follows the whole circuit within 0.08 dB from -30 to
+   -12.5 dBm at both ends (model records).
+
+11.6 Output at -5 dBm and 125 C above the calibrated range
+   The model records stopped at 125 C, where the -5 dBm output (0.721 V)
+   lay above the whole 27 C curve, whose clip tops out at 0.720 V at
+   +5 dBm. The detector's amplitude law and the pair's gain both rise with
+   temperature at that level, so a 27 C calibration cannot read it. The
+   records now give such a point's error as a bound, and the datasheet's
+   calibration section limits the reading to -15 dBm, where the
+   specification holds it.

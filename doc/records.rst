@@ -3,10 +3,12 @@ Brim records outside the sign-off run
 =====================================
 
 The runs below are too long for CI or sit at conditions that the
-specification's corners do not name. Each is a make target that runs
-benches/design.toml through `signoff sim` with the drawn core extracted, and
-writes its table of rows and figures under doc/. The tables are generated
-files and name the command that made them. The rows in them gate nothing.
+specification's corners do not name. Each is a make target that runs its
+benches through `signoff sim` with the drawn core extracted (those of
+benches/design.toml, and for the model the model bench of
+signoff/brim.toml), and writes its tables under doc/. The tables are
+generated files and name the command that made them. The rows in them gate
+nothing.
 
 1. Crossings
 ============

@@ -448,8 +448,9 @@ def curves_block(setup, run, with_model):
          f"equivalent input, for the {samples} mismatch samples of each "
          f"corner as points from the drift runs of the sign-off run of "
          f"{run} ({source})"
-         + (", with the model's error at each input level as lines "
-            "(model)." if with_model else ".")),
+         + (", with the model's error at each level of its records "
+            "(doc/model_records.md) as lines (model)." if with_model
+            else ".")),
         (LAYOUT_PLOT,
          "Layout of brim_core as drawn, plotted by "
          "`make doc/brim_core_layout.png` from the GDS that `make layout` "

@@ -54,7 +54,7 @@ Two planted circuit faults, each a patch in tests/faults/ that the sign-off comm
 
 ## 4. Results
 
-The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. Every figure comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics, in a whole run of .ci/run on a clean clone of the commit before this README's figures, with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). The sign-off command labels such mixed runs "schematic", and the table says "extracted core" for them. No figure comes from the model, which does not exist yet. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
+The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. It comes from one whole run of .ci/run on a clean clone of commit b1162c9 with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). Every figure marked "extracted core" comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics. The sign-off command labels such mixed runs "schematic". Every figure marked "model" comes from the model bench at typical: the model row compares the fitted Verilog-A model with the whole circuit's transfer, and the rows model_det_resp to model_test_gain hold parameters fitted from the block benches of the same netlists. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
@@ -74,10 +74,16 @@ The table below gives every row of the specification and the project's own rows,
 | power | <= 5.5 mW | 4.946 | not run | not run | extracted core |
 | startup | >= 1 uA | 19.97 | 14.08 | 29.38 | extracted core |
 | stability | >= 45 deg | 60.75 | 55.47 | 50.41 | extracted core |
-| model | <= 0.5 dB | not run | not run | not run | none |
+| model | <= 0.5 dB | 0.1077 | not run | not run | model |
 | vbc_forward | <= 300 mV | 222.4 | 177 | 261.3 | extracted core |
 | zero_level | 0.09 to 0.11 V | 0.09903 | 0.0983 | 0.1028 | extracted core |
 | zero_spread | 0.07 to 0.13 V | 0.1196 | 0.1158 | 0.1245 | extracted core |
+| model_det_resp | 1530 to 1880 V/W | 1705 | not run | not run | model |
+| model_det_resp_x | -0.44 to -0.24 | -0.3408 | not run | not run | model |
+| model_pair_gain | 1.71 to 2.09 | 1.9 | not run | not run | model |
+| model_pair_gain_x | 0.17 to 0.37 | 0.2703 | not run | not run | model |
+| model_zero | 0.09 to 0.11 V | 0.1003 | not run | not run | model |
+| model_test_gain | -1.5 to 1.5 dB | -0.1849 | not run | not run | model |
 
 The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a capacitance-only extraction, the planted layout fault (a dummy npn wired in parallel with a detector instance) caught by LVS, and its one row below.
 
@@ -85,24 +91,27 @@ The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PAS
 |---|---|---|---|---|---|
 | core_function | >= 15 mV | 92.12 | 78.92 | 102 | extracted core |
 
-signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner except the model row, whose model is not built yet. The test-ratio spread goal reads 2.41 dB against 2 after three recorded attempts and stands in signoff/pending with its cause. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
+signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.11 dB of equivalent input, at -30 dBm. Both planted circuit faults were caught. With the IPTAT2 slip the pair's gain exponent read 0.063 against its 0.17 to 0.37 band (0.270 without it), and with DET and REF swapped the function_tt row read -58.0 mV. The test-ratio spread goal reads 2.41 dB against 2 after three recorded attempts and stands in signoff/pending with its cause. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
-That .ci/run took 20.5 minutes on 8 cores and 128 CPU-minutes of user time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit; the record runs of doc/records.rst ran on the same machine at the same time. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time and scaled to the configuration's user time (about 123 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
+That .ci/run took 28.6 minutes on 8 cores and 125.6 CPU-minutes of user and system time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit; a record run of the model shared the machine for its first 20 minutes. The table below gives each bench's and each fault's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to the configuration's share of the user time (about 119 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
 
-| Bench | Runs | CPU-minutes |
+| Bench or fault | Runs | CPU-minutes |
 |---|---|---|
-| drift | 36 | 46.7 |
-| transfer | 3 | 34.0 |
-| testmode | 9 | 14.6 |
-| step | 3 | 12.4 |
-| function | 3 | 5.9 |
-| startup | 15 | 3.9 |
-| noise | 3 | 3.0 |
-| power | 1 | 1.8 |
-| stability | 3 | 0.5 |
+| drift | 36 | 41.5 |
+| transfer | 3 | 30.1 |
+| step | 3 | 11.2 |
+| testmode | 9 | 11.1 |
+| fault iptat2_mirror (model bench) | 1 | 5.9 |
+| model | 1 | 5.8 |
+| function | 3 | 5.4 |
+| startup | 15 | 2.8 |
+| noise | 3 | 2.1 |
+| power | 1 | 1.3 |
+| fault det_ref_swapped (function_tt) | 1 | 1.1 |
+| stability | 3 | 0.4 |
 | s11 | 3 | 0.1 |
 
-Three records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), and the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads).
+Four records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads), and the model's full transfer, temperature sweep and test ratio, with the whole circuit's transfer at -40 and 125 C against the model's (within 0.08 dB from -30 to -12.5 dBm, and 0.53 dB at -5 dBm and 125 C). doc/datasheet.rst shows the same figures from the same run.
 
 ## 5. Running it
 

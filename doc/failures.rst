@@ -287,6 +287,22 @@ all on the schematic.
    read their bursts earlier, testmode's 77 GHz run is 5 ns and its test-mode
    run uses 20 ps steps, and the transient benches use KLU.
 
+8.17 Pair VBC of 331 mV at the crossing fast_passive_slow
+   With ff transistors, 125 C, 1.58 V and wcs passives, the divider's rhigh
+   leg raised the pair's base while the follower's VBE was lowest, for a
+   forward VBC of 331 mV against the 300 mV design rule, and the opposite
+   crossing (ss, -40 C, 1.43 V, bcs passives) left the tail 69 mV. Three
+   changes were tried with the sub_dc bench at both crossings and at the
+   five other corners. Four follower instances in place of six, for a
+   higher VBE, gave 317 mV. The same 27 C ratio with less rhigh (a 50 um
+   rhigh leg with 197 um of rppd) gave 338 mV, because the ratio then
+   falls less at 125 C. A 60 um rhigh leg in place of 70 um (ratio 0.75 in
+   place of 0.77) gave 296 mV with the tail 54 mV at the opposite crossing
+   and 62 mV at slow_cold, and raised the small-signal gain to OUT by 1 to
+   1.6 %, because the lower base lowers the tail's node. That leg was
+   kept, with the bottom capacitors grown from 17.7 to 19.1 um so that the
+   divider's ratio stays flat to 100 MHz within 0.05 %, as before.
+
 9. Layout
 =========
 

@@ -7,29 +7,26 @@
 * ----------------------------------------------------------------------------
 * Pair input dividers
 * ----------------------------------------------------------------------------
-* 9.1 kOhm over 26.9 kOhm is a ratio of 0.75 at 27 C. The bottom leg is
-* 78 % rhigh, whose negative TC raises the ratio to 0.77 at -40 C, where the
-* tail needs headroom, and lowers it to 0.71 at 125 C, where the pair's
-* forward VBC binds. Its length sets the base for both crossings that load
-* the leg's process spread against the transistors': 60 um leaves the
-* forward VBC 296 mV at ff, 125 C and wcs passives, and the tail 54 mV at
-* ss, -40 C and bcs passives. The legs are 4 um wide so that their ratio
-* spreads by well under the pair's own offset.
+* 9.1 kOhm over 30.3 kOhm is a ratio of 0.77 at 27 C. The bottom leg is
+* 80 % rhigh, whose negative TC raises the ratio to 0.81 at -40 C, where the
+* tail needs headroom, and lowers it to 0.70 at 125 C, where the pair's
+* forward VBC binds. The legs are 4 um wide so that their ratio spreads by
+* well under the pair's own offset.
 xr_top_d   DET   PB_D  GND   rppd     w=4u    l=140u
 xr_bp_d    PB_D  RB_D  GND   rppd     w=4u    l=92u
-xr_bh_d    RB_D  GND   GND   rhigh    w=4u    l=60u
-* 1.9 and 0.55 pF, with the pair's 0.14 pF at the base, match the legs at
+xr_bh_d    RB_D  GND   GND   rhigh    w=4u    l=70u
+* 1.9 and 0.47 pF, with the pair's 0.14 pF at the base, match the legs at
 * 27 C and hold the kT/C noise near 40 uV.
 * rhigh's TC detunes them by 3 to 5 % at the temperature ends, which settles
 * in 18 ns.
 xc_top_d   DET   PB_D        cap_cmim w=36u   l=36u
-xc_bot_d   PB_D  GND         cap_cmim w=19.1u l=19.1u
+xc_bot_d   PB_D  GND         cap_cmim w=17.7u l=17.7u
 
 xr_top_r   REF   PB_R  GND   rppd     w=4u    l=140u
 xr_bp_r    PB_R  RB_R  GND   rppd     w=4u    l=92u
-xr_bh_r    RB_R  GND   GND   rhigh    w=4u    l=60u
+xr_bh_r    RB_R  GND   GND   rhigh    w=4u    l=70u
 xc_top_r   REF   PB_R        cap_cmim w=36u   l=36u
-xc_bot_r   PB_R  GND         cap_cmim w=19.1u l=19.1u
+xc_bot_r   PB_R  GND         cap_cmim w=17.7u l=17.7u
 
 * ----------------------------------------------------------------------------
 * Subtracting pair
@@ -160,11 +157,11 @@ xq_ef6     VCC   PC    OUT   GND  npn13G2 Nx=1
 * collectors loaded alike.
 xr_top_x   REF   PB_X  GND   rppd     w=4u    l=140u
 xr_bp_x    PB_X  RB_X  GND   rppd     w=4u    l=92u
-xr_bh_x    RB_X  GND   GND   rhigh    w=4u    l=60u
+xr_bh_x    RB_X  GND   GND   rhigh    w=4u    l=70u
 xc_bot_x   PB_X  GND         cap_cmim w=20u   l=20u
 xr_top_y   DET   PB_Y  GND   rppd     w=4u    l=140u
 xr_bp_y    PB_Y  RB_Y  GND   rppd     w=4u    l=92u
-xr_bh_y    RB_Y  GND   GND   rhigh    w=4u    l=60u
+xr_bh_y    RB_Y  GND   GND   rhigh    w=4u    l=70u
 
 xq_x1      PC_X  PB_X  EX    GND  npn13G2 Nx=1
 xq_x2      PC_X  PB_X  EX    GND  npn13G2 Nx=1

@@ -289,19 +289,24 @@ all on the schematic.
 
 8.17 Pair VBC of 331 mV at the crossing fast_passive_slow
    With ff transistors, 125 C, 1.58 V and wcs passives, the divider's rhigh
-   leg raised the pair's base while the follower's VBE was lowest, for a
+   leg raises the pair's base while the follower's VBE is lowest, for a
    forward VBC of 331 mV against the 300 mV design rule, and the opposite
-   crossing (ss, -40 C, 1.43 V, bcs passives) left the tail 69 mV. Three
+   crossing (ss, -40 C, 1.43 V, bcs passives) leaves the tail 69 mV. Three
    changes were tried with the sub_dc bench at both crossings and at the
    five other corners. Four follower instances in place of six, for a
    higher VBE, gave 317 mV. The same 27 C ratio with less rhigh (a 50 um
    rhigh leg with 197 um of rppd) gave 338 mV, because the ratio then
    falls less at 125 C. A 60 um rhigh leg in place of 70 um (ratio 0.75 in
-   place of 0.77) gave 296 mV with the tail 54 mV at the opposite crossing
-   and 62 mV at slow_cold, and raised the small-signal gain to OUT by 1 to
-   1.6 %, because the lower base lowers the tail's node. That leg was
-   kept, with the bottom capacitors grown from 17.7 to 19.1 um so that the
-   divider's ratio stays flat to 100 MHz within 0.05 %, as before.
+   place of 0.77), with the bottom capacitors grown from 17.7 to 19.1 um to
+   keep the compensation, gave 296 mV with the tail 54 mV at the opposite
+   crossing, and every crossing row held. It raised the small-signal gain
+   to OUT by 1 to 1.6 %, because the lower base lowers the tail's node, and
+   the whole sign-off then failed: the top slope ratio at fast_hot fell to
+   1.284 against 1.3, the model's pair-gain exponent rose to 0.379 against
+   its 0.37 bound, and the operating point of the slow_cold test-mode run
+   at 27 C was lost with KLU (the nominal drift sweep's at slow_cold too,
+   where the sparse solver still finds it). The 70 um leg stays, and the
+   crossing's VBC stands in signoff/pending.
 
 9. Layout
 =========

@@ -32,7 +32,7 @@ The figure below shows the blocks and the signals between them. Each block is on
 | brim | cells/brim.sp | top level |
 | input_network | benches/input_network.sp | lumped series capacitor, coil with Q = 15 at 77 GHz, pad capacitance |
 
-The detector runs at 0.2 mA (PTAT), where re is 130 Ohm. Its DC return is RDC of 200 Ohm at RF_RET, grounded at 77 GHz by CRET. Its 360 Ohm load puts 33 mV between the pair's bases at -15 dBm at typical, and the pair's gain from there to OUT is 2.9, so the pair's own offsets and noise enter at a low gain. Each base is fed through a compensated divider whose rhigh leg raises the ratio when cold, for the tail's headroom, and lowers it when hot, for the pair's forward VBC. The pair's degeneration is mostly rhigh, whose process spread raises the gain at fast_hot and lowers it at slow_cold. Its tail follows IPTAT less one sixth of IPTAT2, between PTAT and zero TC, which keeps the standing drop within the servo's range at both temperature ends. A servo sets the PMOS bleed from a single-sided replica of the pair's detector side, and holds the zero-input output at 0.10 V at every corner. doc/subtractor_change.rst describes the change from the first circuit, and doc/design_review.rst keeps its review.
+The detector runs at 0.2 mA (PTAT), where re is 130 Ohm. Its DC return is RDC of 200 Ohm at RF_RET, grounded at 77 GHz by CRET. Its 360 Ohm load puts 34 mV between the pair's bases at -15 dBm at typical, and the pair's gain from there to OUT is 2.7, so the pair's own offsets and noise enter at a low gain. Each base is fed through a compensated divider whose rhigh leg raises the ratio when cold, for the tail's headroom, and lowers it when hot, for the pair's forward VBC. The pair's degeneration is mostly rhigh, whose process spread raises the gain at fast_hot and lowers it at slow_cold. Its tail follows IPTAT less one sixth of IPTAT2, between PTAT and zero TC, which keeps the standing drop within the servo's range at both temperature ends. A servo sets the PMOS bleed from a single-sided replica of the pair's detector side, and holds the zero-input output at 0.10 V at every corner. doc/subtractor_change.rst describes the change from the first circuit, and doc/design_review.rst keeps its review.
 
 The test stage takes the 1 GHz tone through a resistor-ratio gain stage whose collector resistor is RT, AC-coupled into RF_RET, so the tone reaches the detector junction at the -15 dBm carrier's swing from a source near re. It is powered only when TEST_EN is high.
 

@@ -36,8 +36,10 @@ divider's rhigh leg at wcs raises the base while the follower's VBE is
 lowest. The pair's tail keeps 69 mV at slow_passive_fast, where the same
 leg at bcs lowers the base. The stability row at fast_hot_low read 43
 degrees in the first crossing run, in the zero-TC loop, and its Miller
-capacitor went from 26 to 34 um for the 51 degrees in the record. The VBC
-case stands in signoff/pending.
+capacitor went from 26 to 34 um for the 51 degrees in the record. Three
+changes to the divider and the follower were tried against the VBC case
+(failure log 8.17), and the one that met it at both crossings failed the
+whole sign-off, so the case stands in signoff/pending.
 
 2. Fast supply ramp
 ===================

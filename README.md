@@ -111,7 +111,7 @@ That .ci/run took 28.6 minutes on 8 cores and 125.6 CPU-minutes of user and syst
 | stability | 3 | 0.4 |
 | s11 | 3 | 0.1 |
 
-Four records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads), and the model's full transfer, temperature sweep and test ratio, with the whole circuit's transfer at -40 and 125 C against the model's (within 0.08 dB from -30 to -12.5 dBm, and 0.53 dB at -5 dBm and 125 C). doc/datasheet.rst shows the same figures from the same run.
+Four records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending after three recorded attempts, failure log 8.17), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads), and the model's full transfer, temperature sweep and test ratio, with the whole circuit's transfer at -40 and 125 C against the model's (within 0.08 dB from -30 to -12.5 dBm, and 0.53 dB at -5 dBm and 125 C). doc/datasheet.rst shows the same figures from the same run.
 
 ## 5. Running it
 

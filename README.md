@@ -93,7 +93,7 @@ The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PAS
 
 signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.11 dB of equivalent input, at -30 dBm. Both planted circuit faults were caught. With the IPTAT2 slip the pair's gain exponent read 0.063 against its 0.17 to 0.37 band (0.270 without it), and with DET and REF swapped the function_tt row read -58.0 mV. The test-ratio spread goal reads 2.41 dB against 2 after three recorded attempts and stands in signoff/pending with its cause. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
-That .ci/run took 28.6 minutes on 8 cores and 125.6 CPU-minutes of user and system time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit; a record run of the model shared the machine for its first 20 minutes. The table below gives each bench's and each fault's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to the configuration's share of the user time (about 119 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
+That .ci/run took 28.6 minutes on 8 cores and 125.6 CPU-minutes of user and system time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit; a record run of the model shared the machine for its first 20 minutes. A second whole run on a clean clone of commit 7de81d8, whose circuits, benches and configurations equal those of b1162c9, ran with nothing beside it and gave the same values.csv in 31.1 minutes and 139.7 CPU-minutes, so the CPU time of one configuration varies by about 10 % between runs on this machine. The table below gives each bench's and each fault's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to the configuration's share of the user time (about 119 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
 
 | Bench or fault | Runs | CPU-minutes |
 |---|---|---|

@@ -7,7 +7,7 @@ CONFIG  ?= signoff/brim.toml
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: all tables layout sim signoff test check crossings ramp drift-sweep model-records clean
+.PHONY: all tables layout sim signoff test check crossings ramp drift-sweep settling soa-record model-records clean
 
 all: test signoff
 
@@ -100,6 +100,12 @@ crossings: layout
 
 ramp: layout
 	$(call record,ramp,startup_fast,$(RAMPS),)
+
+settling: layout
+	$(call record,settling,settle,tt slow_cold fast_hot,)
+
+soa-record: layout
+	$(call record,soa_record,soa_long,tt slow_cold fast_hot,--at vdd=1.58)
 
 drift-sweep: layout
 	$(call record,drift_sweep,drift_sweep,tt slow_cold fast_hot,--samples $(SAMPLES))

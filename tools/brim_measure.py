@@ -337,9 +337,10 @@ SETTLE_SHARE   = 0.01
 SETTLE_POINTS  = 100
 
 
-def cycle_means(time, value, start, stop, period=TONE_PERIOD):
-    """Instants t on a grid of period/SETTLE_POINTS from start + period to
-    stop, and the mean of value over [t - period, t] at each."""
+def cycle_means(time, value, start, stop, period=TONE_PERIOD,
+                points=SETTLE_POINTS):
+    """Instants t on a grid of period/points from start + period to stop,
+    and the mean of value over [t - period, t] at each."""
     if start < time[0] or stop > time[-1]:
         fail(f"span {start:g} to {stop:g} s is outside the data, "
              f"{time[0]:g} to {time[-1]:g} s")
@@ -349,7 +350,7 @@ def cycle_means(time, value, start, stop, period=TONE_PERIOD):
     # The trace is piecewise linear, so its running integral is exact.
     area = np.concatenate(([0.0], np.cumsum(np.diff(time)
                                             * (value[1:] + value[:-1]) / 2)))
-    step = period / SETTLE_POINTS
+    step = period / points
     count = int(np.floor((stop - start - period) / step + 1e-9)) + 1
     instants = start + period + step * np.arange(count)
     means = (np.interp(instants, time, area)
@@ -422,6 +423,117 @@ def testmode_trace_figures(time, value, enable, tone_off, tone_on, end,
         "settle_zero_ns":      settle_zero * 1e9,
         "settle_tone_ns":      settle_tone * 1e9,
     }
+
+
+# ----------------------------------------------------------------------------
+# Recovery after an overdrive
+# ----------------------------------------------------------------------------
+
+CARRIER_PERIOD = 1 / 77e9
+
+# A -30 dBm input sits on the square law, so 1 dB of equivalent input is a
+# factor of 10^0.1 on the response above the zero level.
+RECOVERY_DB    = 1.0
+
+
+def recovery_time(time, value, event, stop, low, high):
+    """Time from event until the one-carrier-period mean of value enters
+    [low, high] for good. It must stay inside for the last tenth of the
+    span, or the recovery is not shown."""
+    if not high > low:
+        fail(f"empty band {low:g} to {high:g} V")
+    instants, means = cycle_means(time, value, event, stop, CARRIER_PERIOD,
+                                  points=1)
+    outside = np.flatnonzero((means < low) | (means > high))
+    if outside.size == 0:
+        return instants[0] - event
+    last = instants[outside[-1]] + (instants[1] - instants[0])
+    if last > stop - (stop - event) / 10:
+        fail(f"still outside {low:g} to {high:g} V at {last * 1e9:.4g} ns, "
+             f"within a tenth of the span's end at {stop * 1e9:.4g} ns")
+    return last - event
+
+
+def settling_figures(name, time, value, end, period):
+    """Time from the edge at zero until the one-period mean stays within
+    1 % of the step to the level read over the last 10 ns before end, and
+    that level's step from the operating point."""
+    zero = sample(time, value, 0.0)
+    level = window_mean(time, value, end - 10e-9, end)
+    step = level - zero
+    if step <= 0:
+        fail(f"{name}: step of {step * 1e3:.4g} mV, not positive")
+    share = SETTLE_SHARE * step
+    # one mean a period is fine enough for a span of a microsecond
+    instants, means = cycle_means(time, value, 0.0, end - 10e-9, period,
+                                  points=1)
+    outside = np.flatnonzero(np.abs(means - level) > share)
+    settled = (instants[outside[-1]] + instants[1] - instants[0]
+               if outside.size else instants[0])
+    if settled > (end - 10e-9) * 0.9:
+        fail(f"{name}: still outside 1 % of its level at "
+             f"{settled * 1e9:.4g} ns")
+    return [(f"{name}_step_mv", step * 1e3),
+            (f"{name}_settle_ns", settled * 1e9)]
+
+
+def recovery_figures(zero, level_15, level_30, mission, low, overdrive_end,
+                     stop):
+    """Recovery to 1 % of the -15 dBm response and to 1 dB of equivalent
+    input of the -30 dBm response. mission and low are (time, output)
+    traces of the runs that return to -15 and to -30 dBm."""
+    response_15 = level_15 - zero
+    response_30 = level_30 - zero
+    if response_15 <= 0 or response_30 <= 0:
+        fail(f"responses of {response_15 * 1e3:.4g} and "
+             f"{response_30 * 1e3:.4g} mV, not both positive")
+    if response_30 >= response_15:
+        fail("the -30 dBm response is not below the -15 dBm response")
+
+    share = SETTLE_SHARE * response_15
+    recovery_15 = recovery_time(*mission, overdrive_end, stop,
+                                level_15 - share, level_15 + share)
+    factor = 10 ** (RECOVERY_DB / 10)
+    recovery_30 = recovery_time(*low, overdrive_end, stop,
+                                zero + response_30 / factor,
+                                zero + response_30 * factor)
+    return [
+        ("recovery_m15_ns", recovery_15 * 1e9),
+        ("recovery_m30_ns", recovery_30 * 1e9),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple
+# ----------------------------------------------------------------------------
+
+def tone_amplitudes(time, value, start, stop, frequencies):
+    """Peak amplitude of each tone in value over [start, stop], by a least
+    squares fit of the tones with an offset and a linear drift. The window
+    must hold at least two periods of the lowest tone."""
+    if not frequencies or min(frequencies) <= 0:
+        fail("tone frequencies must be positive")
+    slack = 1e-6 * (stop - start)
+    if (start < time[0] - slack or stop > time[-1] + slack
+            or not stop > start):
+        fail(f"window {start:g} to {stop:g} s is outside the data, "
+             f"{time[0]:g} to {time[-1]:g} s")
+    if (stop - start) * min(frequencies) < 2:
+        fail(f"window of {(stop - start) * 1e9:.4g} ns holds under two "
+             f"periods of {min(frequencies):g} Hz")
+
+    # uniform grid, ten points per period of the highest tone at least
+    count = max(2000, int(20 * (stop - start) * max(frequencies)))
+    grid = np.linspace(start, stop, count)
+    signal = np.interp(grid, time, value)
+    columns = [np.ones(count), grid - start]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * grid
+        columns += [np.sin(phase), np.cos(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal,
+                                   rcond=None)
+    return [float(np.hypot(solution[2 + 2 * index], solution[3 + 2 * index]))
+            for index in range(len(frequencies))]
 
 
 def noise_figures(noise_rms, zero, m35):

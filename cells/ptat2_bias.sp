@@ -55,9 +55,30 @@ xmbiasn  nbias nbias GND GND sg13_lv_nmos w=2u   l=2u ng=1 as=0.6p  ad=0.6p  ps=
 * and the balance stays exact for the 10 mV that the legs differ by at 125 C.
 
 * matched diodes
-xqref    IREF  IREF  GND GND npn13G2 Nx=1
-xqptat   vptat vptat GND GND npn13G2 Nx=1
-xqsquare vsq   vsq   GND GND npn13G2 Nx=1
+* The kit draws each instance's area with a 10 % sigma whatever its Nx, so
+* each diode is six instances in common centroid: the squarer's share of the
+* IPTAT2 sigma falls from 24.5 to 10 %. Every diode's density falls alike,
+* so the balance holds.
+xqrefa    IREF  IREF  GND GND npn13G2 Nx=1
+xqrefb    IREF  IREF  GND GND npn13G2 Nx=1
+xqrefc    IREF  IREF  GND GND npn13G2 Nx=1
+xqrefd    IREF  IREF  GND GND npn13G2 Nx=1
+xqrefe    IREF  IREF  GND GND npn13G2 Nx=1
+xqreff    IREF  IREF  GND GND npn13G2 Nx=1
+
+xqptata   vptat vptat GND GND npn13G2 Nx=1
+xqptatb   vptat vptat GND GND npn13G2 Nx=1
+xqptatc   vptat vptat GND GND npn13G2 Nx=1
+xqptatd   vptat vptat GND GND npn13G2 Nx=1
+xqptate   vptat vptat GND GND npn13G2 Nx=1
+xqptatf   vptat vptat GND GND npn13G2 Nx=1
+
+xqsquarea vsq   vsq   GND GND npn13G2 Nx=1
+xqsquareb vsq   vsq   GND GND npn13G2 Nx=1
+xqsquarec vsq   vsq   GND GND npn13G2 Nx=1
+xqsquared vsq   vsq   GND GND npn13G2 Nx=1
+xqsquaree vsq   vsq   GND GND npn13G2 Nx=1
+xqsquaref vsq   vsq   GND GND npn13G2 Nx=1
 
 * IPTAT and IPTAT2 feeds
 xmptat   vptat pgate  VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -93,9 +114,11 @@ xcsq     sqone psq   cap_cmim w=18u l=18u
 * ----------------------------------------------------------------------------
 * Zero-TC servo current
 * ----------------------------------------------------------------------------
-* ISERVO = 0.14 IPTAT + VBE(IPTAT) / R2. Both terms scale as 1/R of rppd.
+* ISERVO = 0.18 IPTAT + VBE(IPTAT) / R2. Both terms scale as 1/R of rppd.
 * The PTAT share is set a little under zero TC so that ISERVO times the
-* servo's rppd, whose TC is positive, stays centred on 0.15 V.
+* servo's rppd, whose TC is positive, stays centred on 0.15 V. R2 and xmztp
+* are set for vptat on six diode instances and for the cascoded drains, which
+* keep ISERVO within 0.4 % of its earlier value and law.
 
 * VBE to current
 xmzt1    pzt   vptat zttail GND sg13_lv_nmos w=10u l=2u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
@@ -106,8 +129,8 @@ xmztl2   pzt   ztmir VCC VCC    sg13_lv_pmos w=0.86u l=2u ng=1 as=0.26p ad=0.26p
 
 * R2 current source and its output copy
 xmztf    vres   pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xmztc    ISERVO pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xrzt     vres GND GND rppd w=0.5u l=212.3u
+xmztc    servoc pzt VCC VCC sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xrzt     vres GND GND rppd w=0.5u l=204.3u
 
 * Miller compensation with a nulling resistor
 * xmztf runs at only 7 uA, so without the resistor the Miller zero falls at
@@ -116,7 +139,12 @@ xczt     pzt   nztc cap_cmim w=34u l=34u
 xrztc    nztc  vres GND rppd w=1u l=76u
 
 * PTAT share of ISERVO
-xmztp    ISERVO pgate VCC VCC sg13_lv_pmos w=1.1u  l=2u ng=1 as=0.33p ad=0.33p ps=2.8u pd=2.8u
+xmztp    servoc pgate VCC VCC sg13_lv_pmos w=1.25u l=2u ng=1 as=0.38p ad=0.38p ps=3.1u pd=3.1u
+
+* ISERVO rests at 0.10 V, so a thick-oxide cascode with its gate on ground
+* holds both thin-oxide drains one VSG above ground, within 1.32 V of VCC.
+xmztka   ISERVO GND servoc VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmztkb   ISERVO GND servoc VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * ----------------------------------------------------------------------------
 * VB replica loop
@@ -149,8 +177,17 @@ xcvb     vcol VB cap_cmim w=28u l=28u
 * ----------------------------------------------------------------------------
 
 * ITAIL, 2 x IPTAT2
-xmtail1  ITAIL psq   VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmtail2  ITAIL psq   VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* The receiving diode sits one NMOS VGS up, 0.24 V at fast_hot, so a
+* thick-oxide cascode with its gate on ground keeps the pair within 1.32 V.
+* The pair is 2.5 % wider than xmsquare because its drain now sits 0.3 V
+* lower than xmsquare's, where before it sat 0.3 V higher; ITAIL keeps its
+* value. Four cascode units keep the pair's VSD above 0.41 V at slow_cold.
+xmtail1  tailc psq   VCC VCC sg13_lv_pmos w=8.2u l=2u ng=1 as=2.46p ad=2.46p ps=17u pd=17u
+xmtail2  tailc psq   VCC VCC sg13_lv_pmos w=8.2u l=2u ng=1 as=2.46p ad=2.46p ps=17u pd=17u
+xmtailka  ITAIL GND  tailc VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmtailkb  ITAIL GND  tailc VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmtailkc  ITAIL GND  tailc VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmtailkd  ITAIL GND  tailc VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * IEF, 2 x IPTAT
 xmef1    IEF   pgate VCC VCC sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u

@@ -25,7 +25,7 @@ DEVICES = {
     "r_dc":       ("rppd",    {"w": "2u",    "l": "1.27u"}),
     "r_coil":     ("rppd",    {"w": "56u",   "l": "0.5u"}),
     "r_core":     ("rppd",    {"w": "1u",    "l": "10.55u"}),
-    "r_zt":       ("rppd",    {"w": "0.5u",  "l": "53.075u",
+    "r_zt":       ("rppd",    {"w": "0.5u",  "l": "51.075u",
                                "NumberOfSegments": 4, "SegmentConnection": SERIAL}),
     "r_ztc":      ("rppd",    {"w": "1u",    "l": "38u",
                                "NumberOfSegments": 2, "SegmentConnection": SERIAL}),
@@ -38,10 +38,11 @@ DEVICES = {
     "c_zt":       ("cmim",    {"w": "34u",   "l": "34u"}),
     "c_vb":       ("cmim",    {"w": "28u",   "l": "28u"}),
     "p_8":        ("pmos",    {"w": "8u",    "l": "2u", "ng": 1}),
+    "p_8u2":      ("pmos",    {"w": "8.2u",  "l": "2u", "ng": 1}),
     "p_4":        ("pmos",    {"w": "4u",    "l": "2u", "ng": 1}),
     "p_3":        ("pmos",    {"w": "3u",    "l": "2u", "ng": 1}),
     "p_1u6":      ("pmos",    {"w": "1.6u",  "l": "2u", "ng": 1}),
-    "p_1u1":      ("pmos",    {"w": "1.1u",  "l": "2u", "ng": 1}),
+    "p_1u25":     ("pmos",    {"w": "1.25u", "l": "2u", "ng": 1}),
     "p_0u86":     ("pmos",    {"w": "0.86u", "l": "2u", "ng": 1}),
     "p_2_l1":     ("pmos",    {"w": "2u",    "l": "1u", "ng": 1}),
     "p_4_l1":     ("pmos",    {"w": "4u",    "l": "1u", "ng": 1}),
@@ -53,6 +54,7 @@ DEVICES = {
     "hvn_sense":  ("nmosHV",  {"w": "10u",   "l": "0.5u", "ng": 1}),
     "hvn_vsense": ("nmosHV",  {"w": "1u",    "l": "1u", "ng": 1}),
     "hvp_weak":   ("pmosHV",  {"w": "0.3u",  "l": "20u", "ng": 1}),
+    "hvp_8":      ("pmosHV",  {"w": "8u",    "l": "0.5u", "ng": 1}),
     "ptap":       ("ptap1",   {}),
     "ntap":       ("ntap1",   {"w": "1u",    "l": "1u"}),
 }
@@ -80,6 +82,24 @@ def dummy_npn(name):
 def core2(suffix):
     return (f"xbias_xqcore2{suffix}", "npn",
             {"C": "pgate", "B": "nbase", "E": "nemit"})
+
+
+# Squarer diodes: in each row of nine, every diode's three instances centre
+# on the middle slot, and the second row mirrors the first, so each diode's
+# centroid is the pair of rows' centre.
+SQUARER = {"p": ("xbias_xqptat", "vptat"), "r": ("xbias_xqref", "IREF"),
+           "s": ("xbias_xqsquare", "vsq")}
+SQUARER_ORDER = "prssprrsp"
+
+
+def squarer_row(order, first=0):
+    used = {key: first for key in SQUARER}
+    row = []
+    for key in order:
+        name, net = SQUARER[key]
+        row.append((f"{name}{'abcdef'[used[key]]}", "npn", {"C": net, "B": net, "E": "GND"}))
+        used[key] += 1
+    return row
 
 
 ROWS = [
@@ -133,27 +153,31 @@ ROWS = [
      ("xref_xc_base", "c_base", {"top": REF["base"], "bottom": "GND"}),
      ("xref_xc_filter", "c_filter", {"top": "REF", "bottom": "GND"})],
 
-    # translinear diodes and VB replica
-    [dummy_npn("dum_q7"),
-     ("xbias_xqref", "npn", {"C": "IREF", "B": "IREF", "E": "GND"}),
-     ("xbias_xqptat", "npn", {"C": "vptat", "B": "vptat", "E": "GND"}),
-     ("xbias_xqsquare", "npn", {"C": "vsq", "B": "vsq", "E": "GND"}),
-     dummy_npn("dum_q8"), "+4",
+    # translinear diodes in common centroid, six instances each, and VB replica
+    [dummy_npn("dum_q7")] + squarer_row(SQUARER_ORDER) + [dummy_npn("dum_q8"), "+4",
      ("xbias_xqrep", "npn", {"C": "vcol", "B": "vrepb", "E": "vrepe"})],
+    [dummy_npn("dum_q9")] + squarer_row(SQUARER_ORDER[::-1], 3) + [dummy_npn("dum_q10")],
 
     # PMOS mirrors
     [("xbias_xmcore1", "p_8", {"D": "nbase", "G": "pgate", "S": "VCC"}),
      ("xbias_xmcore2", "p_8", {"D": "pgate", "G": "pgate", "S": "VCC"}),
      ("xbias_xmptat", "p_8", {"D": "vptat", "G": "pgate", "S": "VCC"}),
      ("xbias_xmsquare", "p_8", {"D": "vsq", "G": "psq", "S": "VCC"}),
-     ("xbias_xmtail1", "p_8", {"D": "ITAIL", "G": "psq", "S": "VCC"}),
-     ("xbias_xmtail2", "p_8", {"D": "ITAIL", "G": "psq", "S": "VCC"}),
+     ("xbias_xmtail1", "p_8u2", {"D": "tailc", "G": "psq", "S": "VCC"}),
+     ("xbias_xmtail2", "p_8u2", {"D": "tailc", "G": "psq", "S": "VCC"}),
      ("xbias_xmef1", "p_8", {"D": "IEF", "G": "pgate", "S": "VCC"}),
      ("xbias_xmef2", "p_8", {"D": "IEF", "G": "pgate", "S": "VCC"}),
      ("xbias_xmtest", "p_8", {"D": "ITEST", "G": "pgate", "S": "VCC"}),
      ("xbias_xmrep1", "p_8", {"D": "vcol", "G": "pgate", "S": "VCC"}),
      ("xbias_xmrep2", "p_8", {"D": "vcol", "G": "pgate", "S": "VCC"}),
-     ("xbias_xmrep3", "p_4", {"D": "vcol", "G": "pgate", "S": "VCC"})],
+     ("xbias_xmrep3", "p_4", {"D": "vcol", "G": "pgate", "S": "VCC"}),
+     "+1",
+     ("xbias_xmtailka", "hvp_8", {"D": "ITAIL", "G": "GND", "S": "tailc"}),
+     ("xbias_xmtailkb", "hvp_8", {"D": "ITAIL", "G": "GND", "S": "tailc"}),
+     ("xbias_xmtailkc", "hvp_8", {"D": "ITAIL", "G": "GND", "S": "tailc"}),
+     ("xbias_xmtailkd", "hvp_8", {"D": "ITAIL", "G": "GND", "S": "tailc"}),
+     ("xbias_xmztka", "hvp_8", {"D": "ISERVO", "G": "GND", "S": "servoc"}),
+     ("xbias_xmztkb", "hvp_8", {"D": "ISERVO", "G": "GND", "S": "servoc"})],
 
     # PMOS amplifier loads and drivers
     [("xbias_xmbiasp", "p_1u6", {"D": "nbias", "G": "pgate", "S": "VCC"}),
@@ -163,8 +187,8 @@ ROWS = [
      ("xbias_xmztl1", "p_0u86", {"D": "ztmir", "G": "ztmir", "S": "VCC"}),
      ("xbias_xmztl2", "p_0u86", {"D": "pzt", "G": "ztmir", "S": "VCC"}),
      ("xbias_xmztf", "p_3", {"D": "vres", "G": "pzt", "S": "VCC"}),
-     ("xbias_xmztc", "p_3", {"D": "ISERVO", "G": "pzt", "S": "VCC"}),
-     ("xbias_xmztp", "p_1u1", {"D": "ISERVO", "G": "pgate", "S": "VCC"}),
+     ("xbias_xmztc", "p_3", {"D": "servoc", "G": "pzt", "S": "VCC"}),
+     ("xbias_xmztp", "p_1u25", {"D": "servoc", "G": "pgate", "S": "VCC"}),
      ("xbias_xmvdiode", "p_2_l1", {"D": "vdrv", "G": "vdrv", "S": "VCC"}),
      ("xbias_xmvdrive", "p_4_l1", {"D": "VB", "G": "vdrv", "S": "VCC"}),
      "+3",

@@ -22,11 +22,11 @@ v_env      ENV     0       0
 * with frequency, v(x) and the probe current of run 1, then of run 2, as
 * real and imaginary columns.
 *
-* The squarer, zero-TC and VB replica loops lie wholly inside the drawn core,
-* whose extracted netlist joins each loop's cut into one net. The command
-* tools/stability_bench.py breaks them in a copy of that netlist, adds their
-* probe runs at the end of the control block and runs this deck; only the servo's probe is
-* written here.
+* The squarer, zero-TC and VB replica loops lie inside the drawn core, and
+* the zero-level servo inside the subtractor. A netlist joins each loop's
+* cut into one net, so tools/stability_bench.py breaks every loop in a copy
+* of its cell's netlist, whether drawn or schematic, adds the probe runs at
+* the end of the control block and runs this deck.
 
 .control
 set num_threads=1
@@ -41,23 +41,6 @@ if core_ua < 1
   quit 1
 end
 
-* ----------------------------------------------------------------------------
-* Zero-level servo
-* ----------------------------------------------------------------------------
-alter @v.x_dut.xsub.v_servo_probe[acmag] = 1
-ac dec 20 1k 100G
-set run1 = $curplot
-let v1 = v(x_dut.xsub.amp_o)
-let i1 = i(v.x_dut.xsub.v_servo_probe)
-alter @v.x_dut.xsub.v_servo_probe[acmag] = 0
-alter @i.x_dut.xsub.i_servo_inject[acmag] = 1
-ac dec 20 1k 100G
-let v2 = v(x_dut.xsub.amp_o)
-let i2 = i(v.x_dut.xsub.v_servo_probe)
-let v1 = {$run1}.v1
-let i1 = {$run1}.i1
-wrdata servo.tian real(v1) imag(v1) real(i1) imag(i1) real(v2) imag(v2) real(i2) imag(i2)
-alter @i.x_dut.xsub.i_servo_inject[acmag] = 0
 .endc
 
 .end

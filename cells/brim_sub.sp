@@ -217,10 +217,6 @@ xm_amp_mo  AMP_O AMP_D GND GND sg13_lv_nmos w=32u l=4u ng=4
 * Dominant pole of the servo loop
 xc_amp     AMP_O GND         cap_cmim w=81.6u l=81.6u
 
-* labelled probe, loop break for the stability bench
-v_servo_probe  CTL_G AMP_O 0
-i_servo_inject GND   AMP_O 0
-
 * Bleed control
 * The control device is a copy of the amplifier's mirror diode and carries
 * about the same 8 uA at the typical bleed current, so the amplifier's
@@ -228,7 +224,7 @@ i_servo_inject GND   AMP_O 0
 * amplifier's PMOS inputs saturated at 0.10 V and its systematic offset
 * within 3 mV. A thick-oxide cascode with its gate on VCC keeps its drain
 * below 1 V.
-xm_ctl     CTL   CTL_G GND GND sg13_lv_nmos w=32u l=4u ng=4
+xm_ctl     CTL   AMP_O GND GND sg13_lv_nmos w=32u l=4u ng=4
 + as=5.6p  ad=5.6p  ps=44u  pd=44u
 xm_ctl_c   BLEED VCC   CTL GND sg13_hv_nmos w=16u l=0.5u ng=4
 + as=2.8p  ad=2.8p  ps=22u  pd=22u

@@ -34,6 +34,8 @@ echo "zero_v = $&v(OUT)"
 echo "replica_v = $&v(x_dut.xsub.out_x)"
 echo "reference_v = $&v(x_dut.iservo)"
 echo "base_v = $&base_v"
+echo "det_v = $&v(x_dut.det)"
+echo "collector_v = $&v(x_dut.xsub.pc)"
 echo "tail_v = $&tail_v"
 echo "vbc_pair_mv = $&vbc_pair_mv"
 echo "bleed_vsg_v = $&bleed_v"

@@ -518,7 +518,7 @@ def tone_amplitudes(time, value, start, stop, frequencies):
             or not stop > start):
         fail(f"window {start:g} to {stop:g} s is outside the data, "
              f"{time[0]:g} to {time[-1]:g} s")
-    if (stop - start) * min(frequencies) < 2:
+    if (stop - start) * min(frequencies) < 2 * (1 - 1e-6):
         fail(f"window of {(stop - start) * 1e9:.4g} ns holds under two "
              f"periods of {min(frequencies):g} Hz")
 

@@ -36,44 +36,70 @@ xm_wake       pgate     enable    copy GND  sg13_hv_nmos  w=24u  l=0.45u  ng=6
 +             as=3.6p   ad=3.6p   ps=1.8u  pd=1.8u                $ in the drain, wide so the copy stays saturated when hot
 cw_itest      ITEST     GND   10f                                $ estimated wire load
 
-* The PMOS mirror is thick oxide because the reference branch's drain rests
-* at ground with the gate line at VCC in mission mode.
-xm_pdiode     pgate     pgate     VCC  VCC  sg13_hv_pmos  w=40u  l=0.5u   ng=8
-+             as=7.5p   ad=6p     ps=14.8u pd=2.4u                $ 200 uA
-xm_pref       bias_ref  pgate     VCC  VCC  sg13_hv_pmos  w=40u  l=0.5u   ng=8
-+             as=7.5p   ad=6p     ps=14.8u pd=2.4u                $ 200 uA into the bias diode
-xm_psource    collector pgate     VCC  VCC  sg13_hv_pmos  w=300u l=0.5u   ng=60
-+             as=46.5p  ad=45p    ps=28.6u pd=18u                 $ 1.3 mA, about half the stage current
+* PMOS mirror
+* The mirror is thin oxide, whose VSG leaves the NMOS copy its headroom at
+* slow_cold. In mission mode the gate line is held at VCC, and the thick-oxide
+* switch opens the reference branch, whose drain would otherwise rest at
+* ground under the gate line.
+xm_pdiode     pgate     pgate     VCC  VCC  sg13_lv_pmos  w=40u  l=0.5u   ng=8
++             as=7.5p   ad=6p     ps=14.8u pd=2.4u                $ 200 uA, 5 um fingers
+xm_pref       pref      pgate     VCC  VCC  sg13_lv_pmos  w=320u l=0.5u   ng=64
++             as=49.5p  ad=48p    ps=29.8u pd=19.2u               $ eight units, 1.6 mA into the reference
+xm_pswitch    bias_ref  enable_n  pref VCC  sg13_hv_pmos  w=560u l=0.45u  ng=112
++             as=85.5p  ad=84p    ps=43.8u pd=33.6u               $ closed in test mode, wide for its weak VSG when cold
+xm_psource    collector pgate     VCC  VCC  sg13_lv_pmos  w=960u l=0.5u   ng=192
++             as=147p   ad=144p   ps=67.6u pd=57.6u               $ 24 units, 4.8 mA, RT carries the other 1.2 mA; 0.5 um long for its output resistance
 xm_pull_up    pgate     enable    VCC  VCC  sg13_hv_pmos  w=2u   l=0.45u  ng=1
 +             as=0.6p   ad=0.6p   ps=2.6u  pd=2.6u                  $ holds the mirror off in mission mode
-xc_pgate      pgate     VCC            cap_cmim  w=25.8u  l=25.8u  $ 1 pF holds the source's gate against its drain swing
 cw_pgate      pgate     GND   10f                                $ estimated wire load
+cw_pref       pref      GND   5f                                 $ estimated wire load
 
 * ----------------------------------------------------------------------------
 * Gain stage bias
 * ----------------------------------------------------------------------------
-* The bias diode and its resistor copy the stage's emitter at about a
-* twelfth of its current. The reference is large so that it charges the
-* input capacitor quickly when the path wakes.
+* The reference is a quarter of the stage at equal density, with four times
+* its emitter resistance, so the copy is a resistor and area ratio. Its base
+* feed is four times the stage's, so both base currents drop the same
+* voltage and beta leaves only the reference's share of them.
 
-xq_bias       bias_ref  bias_ref  bias_e  GND  npn13G2  Nx=1
-xr_bias_e     bias_e    GND       GND  rppd  w=1u    l=3.33u      $ about 0.9 kOhm
-xr_base       bias_ref  base      GND  rppd  w=0.5u  l=5.7u       $ about 3 kOhm, off the signal at 1 GHz
+xq_bias       bias_ref  bias_b    bias_e  GND  npn13G2  Nx=4      $ a quarter of the stage's 16 units, 1.6 mA
+xr_bias_e_a   bias_e    GND       GND  rppd  w=2u    l=1.27u      $ two RDC units in parallel, four times RE
+xr_bias_e_b   bias_e    GND       GND  rppd  w=2u    l=1.27u
+xr_bias_b     bias_ref  bias_b    GND  rppd  w=2u    l=30.5u      $ about 4 kOhm, four times the stage's feed
+xr_base       bias_ref  base      GND  rppd  w=2u    l=7.42u      $ about 1 kOhm, off the signal at 1 GHz and quick to charge xc_in
 cw_bias       bias_ref  GND   5f                                 $ estimated wire load
 
 * ----------------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------------
-* The tone's 0.11 V at the high-impedance pin, over RE plus re, sets the
-* drive current. RT, the stage's load, is also the source resistance that
-* RF_RET sees, so the stage is a Norton source whose open-circuit gain
-* RT/(RE + re) is a resistor ratio. re is VT over a PTAT current, so it
-* tracks RE over temperature and the res corner.
+* The tone at the pin, over RE plus re, sets the drive current. RT, the
+* stage's load, is also the source resistance that RF_RET sees, so the
+* stage is a Norton source whose open-circuit gain RT/(RE + re) is a
+* resistor ratio. RE and RT are series and parallel copies of the core's
+* RDC unit, so their heads and corners track it.
+*
+* The pin is terminated in about 67 Ohm, so the tester's own 50 Ohm, which
+* no resistor corner moves, takes 43 % of the tone. The drive current then
+* falls only as about the 0.6 power of the rppd corner, and the junction
+* swing rises at res wcs as the matched carrier's does, while the cell
+* current falls.
 
-xc_in         base      TEST_IN        cap_cmim  w=31.6u  l=31.6u  $ 1.5 pF, 106 Ohm at 1 GHz against about 1.2 kOhm
-xq_gain       collector base  emitter  GND  npn13G2  Nx=8        $ 2.4 mA at 27 C, 0.3 mA a unit
-xr_emitter    emitter   GND       GND  rppd  w=6u    l=1.02u      $ RE about 56 Ohm
-xr_load       VCC       collector GND  rppd  w=4u    l=5.89u      $ RT about 400 Ohm, carries about 1.1 mA
+xr_pin_a      TEST_IN   GND       GND  rppd  w=2u    l=1.27u      $ pin termination, three RDC units in parallel, about 67 Ohm
+xr_pin_b      TEST_IN   GND       GND  rppd  w=2u    l=1.27u
+xr_pin_c      TEST_IN   GND       GND  rppd  w=2u    l=1.27u
+xc_in         base      TEST_IN        cap_cmim  w=31.6u  l=31.6u  $ 1.5 pF, 106 Ohm at 1 GHz against the 1 kOhm feed
+xq_gain_a     collector base  emitter  GND  npn13G2  Nx=8        $ 6.4 mA in 16 units, peak drive near 40 % when cold
+xq_gain_b     collector base  emitter  GND  npn13G2  Nx=8
+xr_emitter_a  emitter   GND       GND  rppd  w=2u    l=1.27u      $ RE, eight RDC units in parallel, about 25 Ohm
+xr_emitter_b  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_emitter_c  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_emitter_d  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_emitter_e  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_emitter_f  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_emitter_g  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_emitter_h  emitter   GND       GND  rppd  w=2u    l=1.27u
+xr_load_a     VCC       load_mid  GND  rppd  w=2u    l=1.27u      $ RT, two RDC units in series, about 400 Ohm
+xr_load_b     load_mid  collector GND  rppd  w=2u    l=1.27u
 cw_in         TEST_IN   GND   10f                                $ estimated wire load
 cp_in         base      GND   8f                                 $ estimated bottom-plate parasitic of xc_in
 cw_base       base      GND   5f                                 $ estimated wire load

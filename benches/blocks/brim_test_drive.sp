@@ -132,6 +132,16 @@ echo "test_on_ma = $&test_on_ma"
 echo "stage_vbc_mv = $&stage_vbc_mv"
 echo "collector_drop_mv = $&collector_drop_mv"
 
+* Stage current and mirror headroom
+let emitter_mv = v(x_test.emitter)*1e3
+let mirror_vsg_mv = (v(vcc_test) - v(x_test.pgate))*1e3
+let copy_vds_mv = v(x_test.copy)*1e3
+let reference_vsd_mv = (v(vcc_test) - v(x_test.bias_ref))*1e3
+echo "emitter_mv = $&emitter_mv"
+echo "mirror_vsg_mv = $&mirror_vsg_mv"
+echo "copy_vds_mv = $&copy_vds_mv"
+echo "reference_vsd_mv = $&reference_vsd_mv"
+
 alter i_ret_ac acmag = 1
 ac lin 1 1g 1g
 let source = v(RF_RET)/(1 + i(v_coil))
@@ -151,7 +161,7 @@ destroy all
 * The transient's initial point takes the enable source's dc value.
 alter v_en_b dc = $logic_level
 alter @v_en_b[pwl] = [ 0 $logic_level 5n $logic_level 5.1n 0 ]
-save v(DET) v(REF) v(RF_E) v(x_core.xdet.base)
+save v(DET) v(REF) v(RF_E) v(x_core.xdet.base) v(TEST_IN) v(x_test.base) v(RF_RET) v(x_test.emitter)
 tran 10p 355n 0 10p
 let test_diff = v(REF) - v(DET)
 wrdata drive.dat test_diff
@@ -164,6 +174,35 @@ meas tran test_jc integ junction_c from=345n to=355n
 let junction_1g_mv = 2/10e-9*sqrt(test_js^2 + test_jc^2)*1e3
 let junction_ratio_db = 20*log10(junction_1g_mv/$junction_77g)
 echo "junction_1g_mv = $&junction_1g_mv"
+
+* Tone along the path, for the split of the ratio
+let pin_s = v(TEST_IN)*sin(omega*time)
+let pin_c = v(TEST_IN)*cos(omega*time)
+meas tran pin_js integ pin_s from=345n to=355n
+meas tran pin_jc integ pin_c from=345n to=355n
+let pin_1g_mv = 2/10e-9*sqrt(pin_js^2 + pin_jc^2)*1e3
+let base_s = v(x_test.base)*sin(omega*time)
+let base_c = v(x_test.base)*cos(omega*time)
+meas tran base_js integ base_s from=345n to=355n
+meas tran base_jc integ base_c from=345n to=355n
+let base_1g_mv = 2/10e-9*sqrt(base_js^2 + base_jc^2)*1e3
+let ret_s = v(RF_RET)*sin(omega*time)
+let ret_c = v(RF_RET)*cos(omega*time)
+meas tran ret_js integ ret_s from=345n to=355n
+meas tran ret_jc integ ret_c from=345n to=355n
+let ret_1g_mv = 2/10e-9*sqrt(ret_js^2 + ret_jc^2)*1e3
+echo "pin_1g_mv = $&pin_1g_mv"
+echo "base_1g_mv = $&base_1g_mv"
+echo "ret_1g_mv = $&ret_1g_mv"
+
+* Peak drive over the stage's standing current
+let emitter_s = v(x_test.emitter)*sin(omega*time)
+let emitter_c = v(x_test.emitter)*cos(omega*time)
+meas tran emitter_js integ emitter_s from=345n to=355n
+meas tran emitter_jc integ emitter_c from=345n to=355n
+meas tran emitter_dc avg v(x_test.emitter) from=345n to=355n
+let drive_share_pct = 2/10e-9*sqrt(emitter_js^2 + emitter_jc^2)/emitter_dc*100
+echo "drive_share_pct = $&drive_share_pct"
 echo "junction_ratio_db = $&junction_ratio_db"
 destroy all
 

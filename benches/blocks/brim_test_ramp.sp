@@ -54,7 +54,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * The bulk of each is ground. The run starts from zero and ends 200 ns
 * after the ramp, so the steady state is read at its end.
-save v(x_test.arm) v(x_test.arm_gate) v(RF_RET) v(x_test.det_plate) v(x_test.det_gate) v(x_test.ref_plate) v(x_test.ref_gate) v(TEST_EN)
+save v(x_test.arm) v(x_test.arm_gate) v(RF_RET) v(x_test.det_plate) v(x_test.det_gate) v(x_test.ref_plate) v(x_test.ref_gate) v(TEST_EN) v(VCC) v(x_test.pgate) v(x_test.pref) v(x_test.collector)
 tran 10p 210n 0 100p uic
 
 let arm_d = v(x_test.arm)
@@ -74,13 +74,24 @@ meas tran ref_peak max ref_worst from=0 to=210n
 meas tran arm_end max arm_worst from=200n to=210n
 meas tran det_end max det_worst from=200n to=210n
 meas tran ref_end max ref_worst from=200n to=210n
-let lv_peak_v = max(max(arm_peak, det_peak), ref_peak)
-let lv_steady_v = max(max(arm_end, det_end), ref_end)
+* The thin-oxide PMOS mirror's bulk and sources are on VCC.
+let mirror_g = v(x_test.pgate)
+let mirror_s = v(VCC)
+let pref_d = v(x_test.pref)
+let source_d = v(x_test.collector)
+let mirror_worst = max(max(max(abs(mirror_s - mirror_g), abs(mirror_s - pref_d)), abs(mirror_g - pref_d)), max(abs(mirror_s - source_d), abs(mirror_g - source_d)))
+meas tran mirror_peak max mirror_worst from=0 to=210n
+meas tran mirror_end max mirror_worst from=200n to=210n
+
+let lv_peak_v = max(max(max(arm_peak, det_peak), ref_peak), mirror_peak)
+let lv_steady_v = max(max(max(arm_end, det_end), ref_end), mirror_end)
 echo "lv_peak_v = $&lv_peak_v"
 echo "lv_steady_v = $&lv_steady_v"
 echo "arm_switch_peak_v = $&arm_peak"
 echo "det_switch_peak_v = $&det_peak"
 echo "ref_switch_peak_v = $&ref_peak"
+echo "mirror_peak_v = $&mirror_peak"
+echo "mirror_steady_v = $&mirror_end"
 .endc
 
 .end

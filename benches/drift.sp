@@ -35,9 +35,10 @@ v_env      ENV     0       pwl(
 + 5.050n    0.126191  7.000n    0.126191
 + )
 
-* KLU solves these transients about 8 % faster with the same figures; it
-* stays out of the noise bench, where it breaks .noise.
-.options klu
+* The sparse solver is kept. KLU, about 8 % faster, lost the operating
+* point of the testmode bench at fast_hot and 125 C once the squarer had
+* six diode instances, and this bench's mismatch draws are the likeliest to
+* meet that again.
 
 .control
 set num_threads=1

@@ -21,8 +21,6 @@ v_env      ENV     0       pwl(0 0 0.05n 0.112468)
 v_en_b     EN_B    0       {vdig}
 v_tone     TONE    0       sin(0 0 1g 0)
 
-.options klu
-
 .control
 set num_threads=1
 set wr_singlescale

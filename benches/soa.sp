@@ -16,5 +16,5 @@ v_env      ENV     0       0
 * The tester's tone is silent until the test-mode run raises it
 v_tone     TONE    0       sin(0 0 1g 0)
 
-* KLU solves these transients faster with the same figures
-.options klu
+* The sparse solver is kept, because KLU lost this deck's operating point at
+* fast_hot

@@ -41,9 +41,9 @@ v_tone_a   TONE    TONE_B  sin(0 0.1125 1g 0)
 v_tone_b   TONE_B  TONE_C  sin(0 -0.1125 1g 115n)
 v_tone_c   TONE_C  0       sin(0 0.1125 1g 205n)
 
-* KLU solves these transients faster with the same figures. 20 ps steps
-* put 50 points on each period of the 1 GHz tone.
-.options klu
+* 20 ps steps put 50 points on each period of the 1 GHz tone. The sparse
+* solver is kept, because KLU lost the operating point at fast_hot and
+* 125 C.
 
 .control
 set num_threads=1

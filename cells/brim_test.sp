@@ -40,7 +40,8 @@ cw_itest      ITEST     GND   10f                                $ estimated wir
 * The mirror is thin oxide, whose VSG leaves the NMOS copy its headroom at
 * slow_cold. In mission mode the gate line is held at VCC, and the thick-oxide
 * switch opens the reference branch, whose drain would otherwise rest at
-* ground under the gate line.
+* ground under the gate line. The reference's drain is then held at VCC,
+* because left floating it settles near ground, 1.58 V below its gate.
 xm_pdiode     pgate     pgate     VCC  VCC  sg13_lv_pmos  w=40u  l=0.5u   ng=8
 +             as=7.5p   ad=6p     ps=14.8u pd=2.4u                $ 200 uA, 5 um fingers
 xm_pref       pref      pgate     VCC  VCC  sg13_lv_pmos  w=320u l=0.5u   ng=64
@@ -51,6 +52,8 @@ xm_psource    collector pgate     VCC  VCC  sg13_lv_pmos  w=960u l=0.5u   ng=192
 +             as=147p   ad=144p   ps=67.6u pd=57.6u               $ 24 units, 4.8 mA, RT carries the other 1.2 mA; 0.5 um long for its output resistance
 xm_pull_up    pgate     enable    VCC  VCC  sg13_hv_pmos  w=2u   l=0.45u  ng=1
 +             as=0.6p   ad=0.6p   ps=2.6u  pd=2.6u                  $ holds the mirror off in mission mode
+xm_pref_up    pref      enable    VCC  VCC  sg13_hv_pmos  w=2u   l=0.45u  ng=1
++             as=0.6p   ad=0.6p   ps=2.6u  pd=2.6u                  $ holds the reference's drain at VCC in mission mode
 cw_pgate      pgate     GND   10f                                $ estimated wire load
 cw_pref       pref      GND   5f                                 $ estimated wire load
 

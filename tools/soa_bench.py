@@ -242,8 +242,19 @@ def control(devices, pairs, times):
     nets = sorted({net for _, _, nets in devices for net in nets} - {"0"})
     saves = " ".join(vector(net) for net in nets)
     mission, mission_end = envelope(times["mission"])
-    low, low_end = envelope(times["low"])
     test_end = times["test_end"]
+    low_lines = []
+    if times["low"]:
+        low, low_end = envelope(times["low"])
+        low_lines = [
+            "* mission mode, -30 dBm, overdrive, back to -30 dBm",
+            f"alter @v_env[pwl] = [ {pwl(low)} ]",
+            "save v(OUT)",
+            f"tran 1p {low_end:.6g} 0 1p",
+            "wrdata soa_low.dat v(OUT)",
+            "destroy all",
+            "",
+        ]
     lines = [
         ".control",
         "set num_threads=1",
@@ -264,13 +275,7 @@ def control(devices, pairs, times):
         *stress_lines("mission", pairs),
         "destroy all",
         "",
-        "* mission mode, -30 dBm, overdrive, back to -30 dBm",
-        f"alter @v_env[pwl] = [ {pwl(low)} ]",
-        "save v(OUT)",
-        f"tran 1p {low_end:.6g} 0 1p",
-        "wrdata soa_low.dat v(OUT)",
-        "destroy all",
-        "",
+        *low_lines,
         "* test mode, RF port terminated, tone from the start",
         "alter @v_env[pwl] = [ 0 0 1 0 ]",
         "alter @v_tone[sin] = [ 0 0.1125 1g 0 ]",
@@ -333,8 +338,9 @@ def main():
                         help="length of each level read as settled, s")
     parser.add_argument("--overdrive", type=float, required=True,
                         help="length of the +5 dBm overdrive, s")
-    parser.add_argument("--recovery", type=float, required=True,
-                        help="span after the overdrive, s")
+    parser.add_argument("--recovery", type=float, default=0.0,
+                        help="span after the overdrive, s; none runs no "
+                             "recovery")
     parser.add_argument("--test", type=float, default=150e-9,
                         help="length of the test-mode run, s")
     parser.add_argument("--timeout", type=float, default=1800,
@@ -342,16 +348,16 @@ def main():
     arguments = parser.parse_args()
     settle, overdrive, recovery = (arguments.settle, arguments.overdrive,
                                    arguments.recovery)
-    if min(settle, overdrive, recovery, arguments.test) <= 0:
+    if min(settle, overdrive, arguments.test) <= 0 or recovery < 0:
         measure.fail("every span must be positive")
 
     # -5 dBm is held for 5 ns, long enough for the collectors' pole
     stress_span = 5e-9
     times = {
-        "mission": [(settle, -15), (stress_span, -5), (overdrive, 5),
-                    (recovery, -15)],
+        "mission": [(settle, -15), (stress_span, -5), (overdrive, 5)]
+                   + ([(recovery, -15)] if recovery else []),
         "low": [(settle, -30), (stress_span, -30), (overdrive, 5),
-                (recovery, -30)],
+                (recovery, -30)] if recovery else [],
         "overdrive_start": settle + stress_span,
         "overdrive_end": settle + stress_span + overdrive,
         "test_end": arguments.test,
@@ -375,6 +381,16 @@ def main():
         for key, (value, where) in worst.items():
             table.write(f"{key:12s} {value:8.4f} V  {where}\n")
 
+    figures = [
+        ("vce_max_v", worst["vce"][0]),
+        ("vbe_reverse_max_v", worst["vbe_reverse"][0]),
+        ("thin_oxide_max_v", worst["thin_oxide"][0]),
+        ("vbc_mission_mv", printed(output, "vbc_mission_v") * 1e3),
+        ("vbc_overdrive_mv", printed(output, "vbc_overdrive_v") * 1e3),
+    ]
+    if not recovery:
+        return figures
+
     # recovery
     mission = measure.read_trace(folder / "soa_mission.dat")
     low = measure.read_trace(folder / "soa_low.dat")
@@ -382,20 +398,13 @@ def main():
     level_15 = measure.window_mean(*mission, settle - 1e-9, settle)
     level_30 = measure.window_mean(*low, settle + stress_span - 1e-9,
                                    settle + stress_span)
-    recovery = measure.recovery_figures(
-        zero, level_15, level_30, mission, low, times["overdrive_end"],
-        times["overdrive_end"] + recovery)
-
-    return [
-        ("vce_max_v", worst["vce"][0]),
-        ("vbe_reverse_max_v", worst["vbe_reverse"][0]),
-        ("thin_oxide_max_v", worst["thin_oxide"][0]),
-        ("vbc_mission_mv", printed(output, "vbc_mission_v") * 1e3),
-        ("vbc_overdrive_mv", printed(output, "vbc_overdrive_v") * 1e3),
+    return figures + [
         ("zero_v", zero),
         ("level_m15_v", level_15),
         ("level_m30_v", level_30),
-        *recovery,
+        *measure.recovery_figures(zero, level_15, level_30, mission, low,
+                                  times["overdrive_end"],
+                                  times["overdrive_end"] + recovery),
     ]
 
 

@@ -17,8 +17,9 @@ v_tone     TONE    0       dc 0 ac 1
 * Envelope
 * ----------------------------------------------------------------------------
 * Zero input at the operating point, then -35 dBm (0.011247 V open circuit)
-* with a 50 ps edge, read 9 to 10 ns after it
-v_env      ENV     0       pwl(0 0 0.05n 0.011247 10n 0.011247)
+* with a 50 ps edge, read 55 to 60 ns after it, once the divider's
+* compensation and the test block's plates have settled
+v_env      ENV     0       pwl(0 0 0.05n 0.011247 60n 0.011247)
 
 * ----------------------------------------------------------------------------
 * rppd noise check
@@ -69,9 +70,9 @@ echo "rppd_expected_nv = $&rppd_expected_nv"
 * Square-law response at -35 dBm
 * ----------------------------------------------------------------------------
 save v(OUT)
-tran 1p 10n 0 1p
+tran 1p 60n 0 1p
 meas tran zero_v find v(OUT) at=0
-meas tran m35_v  avg v(OUT) from=9n to=10n
+meas tran m35_v  avg v(OUT) from=55n to=60n
 .endc
 
 .end

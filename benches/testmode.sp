@@ -12,13 +12,15 @@ vcc        VCC     0       {vdd}
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* The 77 GHz run holds TEST_EN low and ends at 5 ns. The test-mode run
-* starts again from the operating point with the RF port terminated and
-* silent, the state that the 77 GHz run would reach once its thermal tail
-* had died, without paying for 1 ps steps where no carrier is present.
+* The 77 GHz run holds TEST_EN low and ends at 60 ns, after the divider's
+* compensation and the test block's plates have settled (settling record).
+* The test-mode run starts again from the operating point with the RF port
+* terminated and silent, the state that the 77 GHz run would reach once its
+* thermal tail had died, without paying for 1 ps steps where no carrier is
+* present.
 *
 *   event                  time     read
-*   -15 dBm burst          0        rf_on from 4 ns to 5 ns    (first run)
+*   -15 dBm burst          0        rf_on from 55 ns to 60 ns  (first run)
 *   tone on, path off      0
 *   TEST_EN rises          5 ns     level before the tone stops
 *   tone stops             115 ns   test-mode zero before the tone restarts
@@ -59,9 +61,9 @@ set logic_level = "$&logic_level"
 * ----------------------------------------------------------------------------
 alter @v_en_b[pwl] = [ 0 $logic_level 1u $logic_level ]
 save v(OUT)
-tran 1p 5n 0 1p
+tran 1p 60n 0 1p
 meas tran rf_zero find v(OUT) at=0
-meas tran rf_on   avg v(OUT) from=4n to=5n
+meas tran rf_on   avg v(OUT) from=55n to=60n
 echo "rf_zero_v = $&rf_zero"
 echo "rf_on_v = $&rf_on"
 destroy all

@@ -89,7 +89,8 @@ are listed in the table below.
        parallel
    * - TEST_IN
      - input
-     - 1 GHz tester tone of section 9, AC-coupled, high impedance
+     - 1 GHz tester tone of section 9, AC-coupled, terminated in about
+       67 Ohm to ground
      - Tester source of 50 Ohm
    * - TEST_EN
      - input
@@ -149,17 +150,76 @@ device limits that the design is built to respect, with their sources.
      - The kit's npn13G2 model, valid from -40 to 125 C
 
 Every MOS that can see more than 1.32 V between two terminals in steady
-operation is thick oxide. The states outside steady operation in which
-thin-oxide devices come near the kit's 1.6 V (the zero state before
-start-up and a fast supply ramp) are checked in Brim records outside the
-sign-off run, section 4.
+operation is thick oxide, with one exception below. The states outside
+steady operation in which thin-oxide devices come near the kit's 1.6 V
+(the zero state before start-up and a fast supply ramp) are checked in
+Brim records outside the sign-off run, section 4.
+
+The soa bench of the sign-off reads every npn13G2 and thin-oxide MOS at a
+supply of 1.58 V at each corner, over a transient from zero input through
+-15 dBm, -5 dBm and 30 ns of +5 dBm overdrive, and over a test-mode run.
+The table below gives its worst figures from the whole sign-off run of
+section 6 (schematic subtractor and test block, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Quantity at 1.58 V
+     - tt
+     - slow_cold
+     - fast_hot
+     - Set by
+   * - Largest npn13G2 VCE
+     - 1.598 V
+     - 1.593 V
+     - 1.597 V
+     - test stage, test mode
+   * - Largest thin-oxide terminal voltage
+     - 1.288 V
+     - 1.206 V
+     - 1.406 V
+     - test arm switch, test mode (tt, fast_hot); IEF mirror (slow_cold)
+   * - Largest reverse VBE
+     - 0.70 V
+     - 0.66 V
+     - 0.79 V
+     - detector, at the carrier's peaks
+
+The thin-oxide figure at fast_hot exceeds the design rule of 1.32 V. The
+test arm's switch sees its gate at TEST_EN's level while RF_RET swings
+below ground under the tone. It lies within the kit's 1.6 V and arises in
+test mode only, and it stands open in the project's pending list.
 
 The specification states that Brim's supply range keeps every npn13G2
 below breakdown. The top of that range lies above the kit's minimum
 BVCEO, which is measured with the base open, while no npn13G2 in Brim has
-an open base. The sign-off run does not report each HBT's largest
-collector-emitter voltage, so this limit rests on the design and not on a
-simulated figure.
+an open base. The table below names every npn13G2 whose VCE exceeds
+1.4 V in the same runs, with the impedance that drives its base.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Devices
+     - Largest VCE
+     - Base drive
+   * - Test stage, 16 units (test mode only)
+     - 1.598 V
+     - 1 kOhm feed from the bias reference, and the 1.5 pF input capacitor
+       from TEST_IN's 67 Ohm termination
+   * - Detector cell, 4 units
+     - 1.559 V
+     - 1 kOhm from VB, bypassed by 1 pF (2 Ohm at 77 GHz)
+   * - Reference cell, 4 units
+     - 1.496 V
+     - 1 kOhm from VB, bypassed by 1 pF
+   * - Output follower and its replica, 6 units each
+     - 1.486 V
+     - the pair's 2.17 kOhm collector load
+   * - Pair, detector side, 8 units
+     - 1.440 V
+     - compensated divider of about 7 kOhm from DET
 
 5. Operating conditions
 =======================

@@ -403,3 +403,119 @@ table gives each finding and what was done.
      - Minor
      - Corrected.
      - benches/model/compare.sp; models/brim.va.
+
+6. Review of the landed design
+==============================
+
+The landed design, with its core drawn and its model and faults built, was
+read as netlists and rerun on a clean clone, and four checks beyond the
+sign-off were made. Its findings carry the identifiers DR21 to DR33. The
+table gives each finding's status after the work that followed it, and the
+run that covers it. Findings that belong to the core's redrawing and the
+test block's drawing say so. The test drive's change keeps the injection
+into RF_RET and adds a pin termination, so no change note or fresh review
+was made for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - DR21
+     - The test ratio spread 2.41 dB against 2, from the drive current
+       following 1/R of the rppd corner and the stage running under its
+       share at slow_cold.
+     - Blocks the spread goal
+     - Split into its parts with the block bench (failure log 10.8). The
+       stage now runs from an equal-density npn mirror, RE, RT and a 67 Ohm
+       termination of TEST_IN are built from the RDC unit, and the tester's
+       own 50 Ohm shares the tone.
+     - testmode bench at three corners and three temperatures; goals
+       test_ratio_spread_db and test_ratio_spread_design_db (1.6 dB).
+   * - DR22
+     - RF_E and RF_RET carry no inductance in the extracted core.
+     - May break s11
+     - Belongs to the core's redrawing, not yet done.
+     - none yet.
+   * - DR23
+     - No bench reports device voltages or simulates an overdrive.
+     - Reliability claim with no figure
+     - soa bench at 1.58 V at every corner: largest npn13G2 VCE, reverse
+       VBE and thin-oxide terminal voltage over a -15 dBm, -5 dBm and 30 ns
+       +5 dBm run and a test-mode run. The 1 us overdrive and the
+       recoveries run in the soa record, which CI cannot afford.
+     - rows soa_vce and soa_thin_oxide; make soa-record.
+   * - DR24
+     - The pair's VBC reads 331 mV at fast_passive_slow.
+     - Thin or missed margin at the crossings
+     - A VBC loop on the dividers' bottoms held 152 to 174 mV everywhere
+       but broke the top slope ratio and the supply ripple, and was not
+       kept (failure log 8.18 to 8.22). Open in signoff/pending.
+     - vbc_forward (both sides now) and vbc_forward_top (-5 dBm at
+       1.58 V); crossing records.
+   * - DR25
+     - Slope and top ratio margins of 3.7 and 2.2 % at fast_hot.
+     - Thin margin
+     - Not improved, since the VBC loop that would have paid for it was
+       not kept.
+     - transfer bench.
+   * - DR26
+     - brim_test holds about 45,000 um2 of MIM, and its open plates load
+       DET and REF.
+     - Area and rise
+     - Belongs to the test block's drawing. The plates' leakage at
+       fast_hot is also a settling tail (failure log 7.5).
+     - none yet.
+   * - DR27
+     - Levels are read 2.5 to 10 ns after their edges, before OUT settles.
+     - Biases the ratio and the drift
+     - The tails were measured (failure log 7.5): the divider's detuned
+       compensation and the test block's plates. Neither is removed yet, so
+       the reading times stand and the item is open in signoff/pending.
+     - settling record (make settling).
+   * - DR28
+     - xmztc and xmztp at 1.48 V, the ITAIL pair at 1.34 V, the detector's
+       VCE at 1.603 V.
+     - Device stress
+     - Thick-oxide cascodes under both mirrors (failure log 5.6). The
+       detector's VCE peaks at 1.62 V only in the first carrier cycles of
+       an abrupt -5 dBm step at slow_cold; with the benches' 50 ps edge the
+       soa bench reads at most 1.598 V, set by the test stage.
+     - soa_thin_oxide and soa_vce rows.
+   * - DR29
+     - Single-instance squarer diodes give IPTAT2 24 % sigma of area
+       mismatch.
+     - Drift margin
+     - Six instances each in common centroid; 30 block-bench samples give
+       18.3 % sigma, now set by the squarer's MOS offsets (failure log
+       5.8). The servo range was not redesigned for it.
+     - drift and zero_spread rows.
+   * - DR30
+     - The drawn DC returns differ by about 130 Ohm.
+     - Breaks the cancellation on silicon
+     - Belongs to the core's redrawing, not yet done.
+     - none yet.
+   * - DR31
+     - Shared ground of the PTAT core, no substrate ring, unequal
+       couplings, interior ports.
+     - Bias accuracy and coupling
+     - Belongs to the core's redrawing, not yet done.
+     - none yet.
+   * - DR32
+     - OUT undershoots after an overdrive.
+     - Misreads after a transmitter fault
+     - The slow state after a 30 ns overdrive is the VB loop's wind-up
+       and the test block's plate (failure log 7.6). The recovery rows run
+       in the soa record.
+     - recovery_m15 and recovery_m30 in benches/design.toml.
+   * - DR33
+     - 20 mV on VCC gives 5.6 to 9.1 mV at OUT.
+     - Output follows supply noise
+     - Measured at every corner by the supply bench; the VBC loop that
+       was to take the bases' share away tripled it and was not kept.
+     - supply_ripple row at what the design reaches, stretch row
+       supply_ripple_target at 2 mV.

@@ -134,6 +134,36 @@ sign-off runs.
    A flat ISERVO does not cancel the rppd's positive coefficient. The PTAT
    share was trimmed, which holds the 0.15 V reference within 3 mV.
 
+5.6 Thin-oxide mirrors at 1.48 V from VCC to ISERVO
+   xmztc and xmztp sat between VCC and ISERVO at 0.10 V, 1.48 V at every
+   corner with VCC at 1.58 V (operating point, extracted core), and the
+   ITAIL pair reached 1.34 V at fast_hot. Thick-oxide cascodes with their
+   gates on ground now hold both drains one VSG above ground, for at most
+   0.82 V. The largest thin-oxide voltage left in the block is IEF's mirror
+   at 1.29 V.
+
+5.7 ITAIL 2.4 % low and ISERVO 6.5 % low behind the cascodes
+   The cascoded drains sat 0.3 V below their references instead of 0.9 V
+   above, and vptat fell by VT ln 6 on six diode instances. The tail pair
+   went to 8.2 um, R2 to 204.3 um and the PTAT share to 1.25 um, which holds
+   both within 0.5 % of their earlier values at tt from -40 to 125 C
+   (ptat2_bias_dc block bench, schematic).
+
+5.8 IPTAT2 sigma of 18 % with six-instance squarer diodes
+   Six instances each cut the squarer's area share from 24.5 to 10 % by
+   hand, but 30 mismatch samples of the block bench at tt moved IPTAT2 only
+   from 20.0 to 18.3 % sigma. The squarer's MOS offsets and the PTAT core's
+   single unit now dominate. Not fixed.
+
+5.9 NaN at the first Newton step of every operating point
+   An npn13G2 whose emitter returns to ground through a few ohms, with its
+   base at 0 V, gives the HBT temperature function a NaN on the first step
+   from the all-zero guess. The detector and reference cells, on RDC and
+   the coil's return, are such devices, and ptat2_bias alone gives none.
+   The returns are set by the match, so gmin stepping stays in every
+   operating point. The 45 singular-matrix warnings at xbias_sqcas were not
+   seen again in the function, startup and model logs of the changed core.
+
 6. Test path
 ============
 
@@ -171,6 +201,38 @@ sign-off runs.
    Pulse edges meant as time marks set no breakpoints with zero pulse width,
    so the burst ran on truncation-error steps and read 7 % low. A
    truncation-error tolerance of 1 reads within 1 % of 1 ps steps.
+
+7.5 Levels read before the output settles
+   A -25 to -10 dBm step held for 225 ns (step bench lengthened, extracted
+   core) read, 4 ns after the edge, 96.9 % of its final step at tt, 93.6 %
+   at slow_cold and 102.4 % at fast_hot, and 98.7, 97.5 and 98.6 % at
+   25 ns. The core's own REF-DET step is within 0.8 % by 4 ns at tt and
+   slow_cold. The rest is the subtractor's gain, which rises by 2.2 % at tt
+   and 5.4 % at slow_cold over about 30 ns and falls by 4 % at fast_hot, as
+   the divider's compensation, exact only at 27 C, settles. At fast_hot
+   REF-DET itself then rises 2.6 % over 200 ns: DET's 0.1 V step drags the
+   open filter plate of the test block 0.1 V below ground, where the off
+   switch leaks, and the plate's 30 pF pulls DET as it recovers. With the
+   plates removed DET settled by 40 ns. Reading every level settled costs
+   more CPU time than the sign-off has while both tails remain, so the
+   benches keep their reading times and the item stands in signoff/pending.
+
+7.6 OUT 8 mV high 40 ns after an overdrive
+   After 30 ns at +5 dBm (tt, 1.58 V) OUT returned to -15 dBm 8 mV above
+   its level and was still 6.5 mV high 40 ns later. During the overdrive
+   the detectors' base current sagged VB by 7 mV, the VB loop's integrator
+   wound up, and VB then stood 7 mV high for about 40 ns. Both cells move
+   by about 10 % of their current per 30 mV of VB, but by different
+   amounts at -15 dBm, so 2.7 mV reached REF-DET. The filter plate, driven
+   to -0.5 V and then charged, also rested at +0.46 V afterwards. The
+   recovery rows run in the soa record only.
+
+7.7 Operating point lost with KLU at fast_hot and 125 C
+   With the six-instance squarer and the new test stage, the testmode run
+   at fast_hot and 125 C lost its operating point with KLU (trouble at an
+   IREF diode) and the soa deck at fast_hot too. More Newton iterations and
+   gmin steps did not help; the sparse solver converged at once. The
+   testmode, drift and soa decks now use it.
 
 8. Gain partition and zero-level path
 =====================================
@@ -308,6 +370,47 @@ all on the schematic.
    where the sparse solver still finds it). The 70 um leg stays, and the
    crossing's VBC stands in signoff/pending.
 
+8.18 Pair VBC held by a loop on the dividers' common bottom
+   The divider legs became strings of equal rppd units (ratio 0.60, 1.2
+   over 0.66 pF), returned to a node VBOT that an NMOS sink drives from an
+   amplifier holding the replica's emitter 0.14 V above the zero level. The
+   load became 2.63 kOhm with 0.82 kOhm of rhigh to carry the gain law, and
+   the sink under the load was removed. The pair's forward VBC read 152 to
+   174 mV at every corner and crossing (sub_dc, up to 331 mV before), the
+   new loop had 50 to 89 degrees, and startup, zero levels and the
+   slow_cold test-mode point held. The transfer bench then read a top slope
+   ratio of 1.141 at tt and 1.260 at fast_hot. The pair's soft saturation
+   at 222 and 261 mV had been taking 10 to 15 % of its small-signal gain,
+   so the gain rose and the -5 dBm output reached the bleed's ceiling.
+   20 mV on VCC also gave 14.6 mV at OUT at 1 MHz and 32 mV at 10 MHz at tt
+   (5.6 and 8.9 before), peaking near 4 MHz, where the VBC loop and the
+   servo share the replica at similar crossovers. Not kept.
+
+8.19 Ten follower instances for headroom at the top of the swing
+   Ten Nx=1 followers in place of six lowered the follower's VBE by about
+   17 mV, but the loop holds the replica's emitter, so the VBC rose to
+   186 mV and the gain with it. The fast_hot top slope ratio read 1.247.
+   Not kept.
+
+8.20 More rhigh in the load to lower the gain when hot
+   A 2.58 kOhm load with 42 % rhigh in place of 31 % took the servo out of
+   range at fast_hot (zero level 0.111 V in sub_dc, bleed nearly off),
+   because rhigh at 125 C and bcs leaves too little standing drop. Not
+   kept.
+
+8.21 Load scaled by 0.92 for the top slope ratio
+   With the load at 2.42 kOhm, tt read 0.815 mV/dB and 1.361, and fast_hot
+   0.764 mV/dB and 1.278 against 1.3, with the zero level at fast_hot at
+   0.114 V. The subtractor's incremental gain at fast_hot falls from about
+   300 uA of rectified current, where the bleed's VSD drops below 0.5 V.
+   Not kept.
+
+8.22 Larger VBOT capacitor against the loop's noise
+   9.6 pF in place of 2.4 pF left the output noise at 598 uV and cut the
+   VBC loop's margin at tt to 38 degrees. A 60 pF trial took the noise from
+   596 to 536 uV, so the loop's in-band noise reaches OUT. Not kept. The
+   subtractor stays as it was, and the crossing's VBC stays pending.
+
 9. Layout
 =========
 
@@ -388,6 +491,17 @@ committed s11.sp still reads the probe that the drawn core no longer has.
    which the layout's size table carries, for 51 degrees there and 50 at
    fast_hot. The core grew to 145.2 by 290.2 um.
 
+9.12 Second squarer row and six thick-oxide cascodes
+   Eighteen squarer diodes in two common-centroid rows of nine and the
+   cascodes at the end of the PMOS mirror row grew the core from 145.2 by
+   290.2 um to 146.6 by 304.3 um (44,609 um2), with zero DRC errors and an
+   LVS match (brim_core configuration, drc, lvs and pex only).
+
+9.13 Zero-TC loop at 48.5 degrees at fast_hot
+   The lower R2 took the zero-TC loop's margin on the extracted core from
+   50.4 to 48.5 degrees at fast_hot and to 49.5 at fast_hot_low. It stays
+   above 45 degrees, and the Miller capacitor was not changed.
+
 10. Test drive
 ==============
 
@@ -448,6 +562,56 @@ same decks, before the drawn core and the second subtractor were merged.
    at slow_cold: the thick-oxide mirrors leave the stage current 10 % below
    its PTAT share there, which raises re against RE, and the capacitors at
    RF_RET are 10 % larger. The goal stays open.
+
+Entries 10.8 to 10.13 come from the test_drive block bench (schematic
+core) and from whole-circuit testmode runs with the extracted core, some
+with the 77 GHz level read 25 to 30 ns after its edge and the test-mode run
+lengthened to 655 ns.
+
+10.8 Test-ratio spread split into its parts
+   The block bench read a spread of 2.45 dB. The junction-swing ratio
+   carried 1.68 dB of it (-0.81 dB at slow_cold and 125 C, +0.86 dB at
+   fast_hot and 27 C) and the rest 0.84 dB. RF_RET's 1 GHz impedance moved
+   only 3 % across the corners, because CRET moves opposite to the
+   resistors, while the drive current followed 1/R, so the gain from the
+   stage's base to RF_RET ran from 0.866 at slow_cold to 0.945 at fast_hot.
+
+10.9 Reference switch too narrow
+   A 40 um thick-oxide switch in the thin-oxide mirror's reference branch
+   dropped 0.37 V at slow_cold and -40 C, leaving the reference at 0.44 of
+   its current. The PMOS source went into triode, the arm read 177 Ohm and
+   the ratio -1.83 dB. The switch went to 560 um.
+
+10.10 Equal-density mirror alone, spread 1.72 dB
+   With the npn mirror and RE and RT built from the RDC unit, the ratio ran
+   from 0.12 dB (slow_cold, -40 C) to 1.84 dB (fast_hot, 125 C). The drive
+   still followed 1/R. The pin was then terminated, so that the tester's
+   own 50 Ohm, which no resistor corner moves, shares the tone.
+
+10.11 Peak drive of 55 % of the stage current when cold
+   With the termination and a 4 mA stage, the peak drive at slow_cold and
+   -40 C was 55 % of the standing current. The stage went to 6.4 mA, for
+   at most 44 %.
+
+10.12 Arm impedance of 150 Ohm with a 0.3 um PMOS source
+   Shortening the source to cut its drain capacitance lowered its output
+   resistance, and the arm fell from 215 to 150 Ohm and the junction ratio
+   to -1.8 dB. The source went back to 0.5 um.
+
+10.13 Junction ratio of -1.3 dB at typical
+   A 50 Ohm termination left the junction ratio near -1.3 dB at tt. A
+   67 Ohm termination and a 6.4 mA stage read -0.19 dB, and the whole
+   circuit's spread fell to 0.78 dB as the testmode bench reads it (0.40 dB
+   on settled levels).
+
+10.14 Reference drain at 1.75 V and arm switch at 1.41 V
+   The soa bench found the thin-oxide reference device xm_pref at 1.75 V
+   at slow_cold and 1.58 V: in mission mode its drain floated between two
+   off devices and settled near ground. A thick-oxide pull-up now holds it
+   at VCC, for 1.21 V as the block's worst at slow_cold. The same bench
+   found the arm switch xm_arm at 1.41 V at fast_hot in test mode, its gate
+   at TEST_EN's 1.32 V while RF_RET swings 0.09 V below ground. Not fixed
+   yet; it stands in signoff/pending.
 
 11. Model
 =========

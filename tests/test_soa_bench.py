@@ -229,3 +229,13 @@ def test_settling_of_an_overshoot_counts_the_way_down():
 def test_settling_that_never_ends_fails():
     with pytest.raises(measure.MeasureError):
         measure.settling_figures("rf", *settling_trace(400e-9), 1e-6, 1e-9)
+
+
+def test_above_bvceo_lists_only_devices_over_the_limit_largest_first():
+    values = {"c1": 1.45, "b1": 0.8, "e1": 0.0, "c2": 1.55, "b2": 0.8,
+              "d": 0.1, "g": 0.5, "vcc": 1.58}
+    found = soa.above_bvceo(DEVICES, extremes_from(values))
+    assert [where.split()[0] for _, where in found] == ["q_high", "q_low"]
+    values["c1"] = 1.3
+    found = soa.above_bvceo(DEVICES, extremes_from(values))
+    assert [where.split()[0] for _, where in found] == ["q_high"]

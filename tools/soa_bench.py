@@ -19,6 +19,9 @@ DUT = ("x_dut", "brim",
        ["vcc", "0", "rf_e", "rf_ret", "iref", "test_in", "test_en", "out"])
 
 NPN = "npn13g2"
+
+# The kit's least BVCEO, with the base open; devices above it are listed
+BVCEO_MIN = 1.4
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Collectors of the detector, the reference and both sides of the pair,
@@ -190,6 +193,17 @@ def stress(devices, extremes):
         if value == float("-inf"):
             measure.fail(f"no device gave a {key} figure")
     return worst
+
+
+def above_bvceo(devices, extremes):
+    """Every npn13G2 whose VCE exceeds BVCEO_MIN, largest first."""
+    found = []
+    for path, kind, nets in devices:
+        if kind == NPN:
+            value = largest(extremes, nets[0], nets[2])
+            if value > BVCEO_MIN:
+                found.append((value, f"{path} ({' '.join(nets)})"))
+    return sorted(found, reverse=True)
 
 
 # ----------------------------------------------------------------------------
@@ -380,6 +394,8 @@ def main():
     with open(folder / "soa_worst.txt", "w") as table:
         for key, (value, where) in worst.items():
             table.write(f"{key:12s} {value:8.4f} V  {where}\n")
+        for value, where in above_bvceo(devices, extremes):
+            table.write(f"{'above_bvceo':12s} {value:8.4f} V  {where}\n")
 
     figures = [
         ("vce_max_v", worst["vce"][0]),

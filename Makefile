@@ -67,7 +67,7 @@ check: test layout
 
 DESIGN     = benches/design.toml
 CROSSINGS  = fast_hot_low slow_cold_high fast_passive_slow slow_passive_fast
-BLOCKS     = s11 startup sub_dc stability function
+BLOCKS     = s11 startup sub_dc stability function testmode transfer
 RAMPS      = tt slow_cold fast_hot fast_hot_low slow_cold_high
 LIMITS     = signoff/brim.limits.toml signoff/brim.toml $(DESIGN)
 JOBS      ?= 4

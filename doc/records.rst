@@ -75,25 +75,26 @@ fast_hot    -0.27    -0.10   +0.20   +0.38
 4. Thin-oxide devices
 =====================
 
-In steady operation every sg13_lv device stays within 1.32 V between any
-two terminals at 1.58 V. Two states outside steady operation were found in
-the first circuit and are decided here against the kit's own limits of
-1.6 V (VGS_MAX and VDS_MAX in the kit's MOS parameters).
+The soa bench of the sign-off reads every thin-oxide device at 1.58 V in
+steady operation, through a -5 dBm input, a 30 ns overdrive and test mode.
+Its worst is 1.29 V at tt, 1.21 V at slow_cold (IEF's mirror) and 1.41 V
+at fast_hot, where the test arm's switch sees its gate at TEST_EN's 1.32 V
+while RF_RET swings below ground under the tone. That case stands in
+signoff/pending. Two states outside steady operation are decided here
+against the kit's own limits of 1.6 V (VGS_MAX and VDS_MAX in the kit's
+MOS parameters).
 
 - In the zero state before start-up, the PTAT core's and the squarer's
   lv PMOS can see the full supply between gate and source. At most 1.58 V
   is under the kit's 1.6 V even if the state were held, and the start-up
   circuit leaves it within the ramp. They stay thin-oxide. The fast-ramp
   record gives the largest gate drive that a 10 ns ramp leaves on them.
-- The subtractor's sink reference turns its diode off above about 110 C,
-  and its thin-oxide PMOS mirror would then see the full supply in steady
-  operation. A thick-oxide cascode holds the mirror's drain about one VGS
-  above ground, so the mirror sees 0.45 V at 125 C and 1.58 V (sub_dc).
 - The test path's thin-oxide filter and arm switches saw up to 1.48 V
-  with a 10 ns ramp in the first circuit. Their bottom plates now carry npn
+  with a 10 ns ramp in the first circuit. Their bottom plates carry npn
   clamps, and the test path's ramp bench (test_ramp in
-  benches/design.toml, schematic test path, run at fast_hot only) reads at
-  most 0.81 V on any thin-oxide device. They stay thin-oxide.
+  benches/design.toml, schematic test path, run at tt and fast_hot) reads
+  at most 0.90 V on the switches and 0.17 V on the test stage's thin-oxide
+  mirror.
 
 5. Model records
 ================

@@ -2,7 +2,7 @@
 
 Brim is a 77 GHz transmit-power monitor IP for an automotive radar transceiver on IHP SG13G2. A common-base npn13G2 detector cell rectifies the carrier, and a matched reference cell carries the same bias with no signal. A degenerated HBT pair subtracts the two collector voltages, and an emitter follower drives the single-ended output, which rises with input power from -30 to -5 dBm. A translinear PTAT-squared generator biases the blocks from a 20 uA reference. A test gain stage lets a production tester, which cannot source 77 GHz, screen the monitor with a 1 GHz tone.
 
-This is the third step. The corners and mismatch are closed on the whole circuit, brim_core is drawn and extracted, and every row below is judged with the extracted core. A Verilog-A model fitted from block benches carries the full transfer and temperature sweeps, two planted circuit faults prove the rows that guard the bias law and the signal path, and doc/datasheet.rst gives the system designer's and the test engineer's view.
+This is the fourth step. The corners and mismatch are closed on the whole circuit, brim_core is drawn and extracted, every row below is judged with the extracted core, and a Verilog-A model fitted from block benches carries the full transfer and temperature sweeps. This step adds a soa bench of device stress and a supply-ripple bench with their rows, moves every thin-oxide device of the bias generator within 1.32 V, repeats the squarer's diodes in common centroid, and rebuilds the test drive, which brings the test-ratio spread from 2.41 to 0.78 dB. The pair's VBC at the crossings, the settled reading of every level and the recovery after an overdrive are measured but not yet closed, and stand in signoff/pending with their causes.
 
 ## 1. Blocks
 
@@ -25,20 +25,20 @@ The figure below shows the blocks and the signals between them. Each block is on
 | Cell | File | Contents |
 |---|---|---|
 | det_cell | cells/det_cell.sp | four npn13G2 Nx=1 in common base, base resistor and RF bypass, 360 Ohm collector load (80 % silicided), envelope filter |
-| ptat2_bias | cells/ptat2_bias.sp | self-biased PTAT core with start-up, translinear squarer with its loop amplifier, zero-TC current, VB replica loop, current outputs |
+| ptat2_bias | cells/ptat2_bias.sp | self-biased PTAT core with start-up, translinear squarer of six-instance diodes with its loop amplifier, zero-TC current, VB replica loop, current outputs, thick-oxide cascodes under the ITAIL and ISERVO mirrors |
 | brim_core | cells/brim_core.sp | detector and reference cells, both DC returns, CRET, bias; drawn by layout/brim_core.py |
 | brim_sub | cells/brim_sub.sp | compensated base dividers with an rhigh leg, degenerated pair of eight instances a side, PMOS bleeds and fixed sinks, single-sided replica and zero-level servo, output follower |
-| brim_test | cells/brim_test.sp | test gain stage into RT, powered and switched by TEST_EN through transistors, switched collector filters |
+| brim_test | cells/brim_test.sp | pin termination, test gain stage into RT from an equal-density npn mirror, powered and switched by TEST_EN through transistors, switched collector filters |
 | brim | cells/brim.sp | top level |
 | input_network | benches/input_network.sp | lumped series capacitor, coil with Q = 15 at 77 GHz, pad capacitance |
 
 The detector runs at 0.2 mA (PTAT), where re is 130 Ohm. Its DC return is RDC of 200 Ohm at RF_RET, grounded at 77 GHz by CRET. Its 360 Ohm load puts 34 mV between the pair's bases at -15 dBm at typical, and the pair's gain from there to OUT is 2.7, so the pair's own offsets and noise enter at a low gain. Each base is fed through a compensated divider whose rhigh leg raises the ratio when cold, for the tail's headroom, and lowers it when hot, for the pair's forward VBC. The pair's degeneration is mostly rhigh, whose process spread raises the gain at fast_hot and lowers it at slow_cold. Its tail follows IPTAT less one sixth of IPTAT2, between PTAT and zero TC, which keeps the standing drop within the servo's range at both temperature ends. A servo sets the PMOS bleed from a single-sided replica of the pair's detector side, and holds the zero-input output at 0.10 V at every corner. doc/subtractor_change.rst describes the change from the first circuit, and doc/design_review.rst keeps its review.
 
-The test stage takes the 1 GHz tone through a resistor-ratio gain stage whose collector resistor is RT, AC-coupled into RF_RET, so the tone reaches the detector junction at the -15 dBm carrier's swing from a source near re. It is powered only when TEST_EN is high.
+The test stage takes the 1 GHz tone through a resistor-ratio gain stage whose collector resistor is RT, AC-coupled into RF_RET, so the tone reaches the detector junction at the -15 dBm carrier's swing from a source near re. TEST_IN is terminated in about 67 Ohm, so the tester's own 50 Ohm, which no resistor corner moves, takes 43 % of the tone, and the drive then follows the rppd corner as the matched carrier does. The stage runs at 6.4 mA from an npn mirror at equal density, and RE, RT and the termination are series and parallel copies of the core's RDC unit. It is powered only when TEST_EN is high.
 
 ## 2. Drawn core
 
-brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device cells, which layout/export_devices.py generates one sized device at a time in the kit's KLayout Python. The detector and reference transistors sit in a common-centroid array of two rows (X D R R D X and X R D D R X, with dummies X), with the PTAT core's 1:8 pair in a row between them. The loads, base resistors and DC returns form a row of side-by-side pairs with dummies at the ends, and the cell capacitors sit over the array. The core is 145.2 by 290.2 um (42,133 um2). It passes the kit's DRC with zero errors and matches its schematic in LVS, and its capacitance-only extraction replaces the schematic in every simulation of signoff/brim.toml and signoff/brim_core.toml. The figure below was drawn by layout/plot_layout.py from the GDS that `make layout` writes.
+brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device cells, which layout/export_devices.py generates one sized device at a time in the kit's KLayout Python. The detector and reference transistors sit in a common-centroid array of two rows (X D R R D X and X R D D R X, with dummies X), with the PTAT core's 1:8 pair in a row between them. The squarer's three diodes are six instances each, in two rows of nine in common centroid. The loads, base resistors and DC returns form a row of side-by-side pairs with dummies at the ends, and the cell capacitors sit over the array. The core is 146.6 by 304.3 um (44,609 um2). It passes the kit's DRC with zero errors and matches its schematic in LVS, and its capacitance-only extraction replaces the schematic in every simulation of signoff/brim.toml and signoff/brim_core.toml. The figure below was drawn by layout/plot_layout.py from the GDS that `make layout` writes.
 
 ![brim_core layout](doc/brim_core_layout.png)
 
@@ -135,7 +135,7 @@ The tests, the unit tests of the measurement code and then the whole sign-off of
 make check
 ```
 
-While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches and the crossing corners are in benches/design.toml, which CI never runs. Four records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp`, `make drift-sweep` and `make model-records`. `make datasheet` writes the datasheet's tables and curves in doc/ from the last sign-off run in build/signoff/brim/spec and the model records.
+While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches and the crossing corners are in benches/design.toml, which CI never runs. Six records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp`, `make drift-sweep`, `make model-records`, `make settling` (each level's settling over 1 us) and `make soa-record` (the soa bench with a 1 us overdrive and the recovery after it). `make datasheet` writes the datasheet's tables and curves in doc/ from the last sign-off run in build/signoff/brim/spec and the model records.
 
 ## 6. Layout of the project
 

@@ -17,8 +17,8 @@ v_tone     TONE    0       dc 0 ac 1
 * Envelope
 * ----------------------------------------------------------------------------
 * Zero input at the operating point, then -35 dBm (0.011247 V open circuit)
-* with a 50 ps edge, read 55 to 60 ns after it, once the divider's
-* compensation and the test block's plates have settled
+* with a 50 ps edge, read 55 to 60 ns after it, past the divider's
+* compensation tail
 v_env      ENV     0       pwl(0 0 0.05n 0.011247 60n 0.011247)
 
 * ----------------------------------------------------------------------------

@@ -12,8 +12,10 @@ vcc        VCC     0       {vdd}
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* The 77 GHz run holds TEST_EN low and ends at 60 ns, after the divider's
-* compensation and the test block's plates have settled (settling record).
+* The 77 GHz run holds TEST_EN low and ends at 60 ns, where the settling
+* record reads 98.5 to 99.0 % of the step that it reaches after 1 us. A
+* tail of about 100 ns remains, and reading it out would cost more CPU time
+* than the sign-off has.
 * The test-mode run starts again from the operating point with the RF port
 * terminated and silent, the state that the 77 GHz run would reach once its
 * thermal tail had died, without paying for 1 ps steps where no carrier is

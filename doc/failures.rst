@@ -213,9 +213,14 @@ sign-off runs.
    REF-DET itself then rises 2.6 % over 200 ns: DET's 0.1 V step drags the
    open filter plate of the test block 0.1 V below ground, where the off
    switch leaks, and the plate's 30 pF pulls DET as it recovers. With the
-   plates removed DET settled by 40 ns. Reading every level settled costs
-   more CPU time than the sign-off has while both tails remain, so the
-   benches keep their reading times and the item stands in signoff/pending.
+   plates removed DET settled by 40 ns. The settling record (make
+   settling, 1 us) then showed a third tail of about 100 ns, common to the
+   77 GHz and the test levels: the -15 dBm step stays within 1 % of its
+   1 us level only from 73 ns at tt, 102 ns at slow_cold and 62 ns at
+   fast_hot, and reads 98.5 to 99.0 % at 60 ns. The testmode and noise
+   benches now read at 55 to 60 ns, which the CPU budget allows. Reading
+   the drift, transfer and step levels that late would cost several times
+   the budget, so the item stands in signoff/pending.
 
 7.6 OUT 8 mV high 40 ns after an overdrive
    After 30 ns at +5 dBm (tt, 1.58 V) OUT returned to -15 dBm 8 mV above

@@ -461,7 +461,9 @@ was made for it.
      - Slope and top ratio margins of 3.7 and 2.2 % at fast_hot.
      - Thin margin
      - Not improved, since the VBC loop that would have paid for it was
-       not kept.
+       not kept. The transfer bench at the crossings reads a top slope
+       ratio of 0.717 at fast_hot_low (failure log 7.9), open in
+       signoff/pending.
      - transfer bench.
    * - DR26
      - brim_test holds about 45,000 um2 of MIM, and its open plates load
@@ -474,8 +476,11 @@ was made for it.
      - Levels are read 2.5 to 10 ns after their edges, before OUT settles.
      - Biases the ratio and the drift
      - The tails were measured (failure log 7.5): the divider's detuned
-       compensation and the test block's plates. Neither is removed yet, so
-       the reading times stand and the item is open in signoff/pending.
+       compensation, the test block's plates and a tail of about 100 ns
+       common to both levels. None is removed yet. The testmode and noise
+       benches now read at 55 to 60 ns (98.5 to 99.0 % settled); the drift,
+       transfer and step benches keep their times, and the item is open in
+       signoff/pending.
      - settling record (make settling).
    * - DR28
      - xmztc and xmztp at 1.48 V, the ITAIL pair at 1.34 V, the detector's
@@ -509,8 +514,9 @@ was made for it.
      - OUT undershoots after an overdrive.
      - Misreads after a transmitter fault
      - The slow state after a 30 ns overdrive is the VB loop's wind-up
-       and the test block's plate (failure log 7.6). The recovery rows run
-       in the soa record.
+       and the test block's plate (failure log 7.6). After a 1 us
+       overdrive OUT still reads 2.4 to 10 % of the -15 dBm response high
+       400 ns later (failure log 7.8). Open in signoff/pending.
      - recovery_m15 and recovery_m30 in benches/design.toml.
    * - DR33
      - 20 mV on VCC gives 5.6 to 9.1 mV at OUT.

@@ -239,6 +239,25 @@ sign-off runs.
    gmin steps did not help; the sparse solver converged at once. The
    testmode, drift and soa decks now use it.
 
+7.8 No recovery within 400 ns of a 1 us overdrive
+   In the soa record (soa_long, 1.58 V, extracted core) OUT stood at 0.71
+   to 0.91 V through a 1 us overdrive at +5 dBm. 400 ns after it, back at
+   -15 dBm, OUT still read 5.0 % (tt), 2.4 % (slow_cold) and 10.0 %
+   (fast_hot) of its response above the level read before the overdrive,
+   flat or rising at fast_hot, so the record's bench stopped without a
+   recovery figure and its -30 dBm runs were not finished. The slow states
+   of entry 7.6 (the VB loop and the test block's filter plate, whose
+   200 kOhm bleed holds 30 pF for about 6 us) last far longer after 1 us
+   than after 30 ns. Not fixed.
+
+7.9 Top slope ratio of 0.72 at the crossing fast_hot_low
+   The transfer bench, run at the crossings for the first time, read a top
+   slope ratio of 0.717 at fast_hot_low (ff, 125 C, 1.43 V) and 1.279 at
+   fast_passive_slow, against 1.3. At 1.43 V and 125 C the output rises
+   0.41, 0.46, 0.64 and 0.68 V at -10, -9, -6 and -5 dBm, and compresses
+   above about 0.6 V, where the bleed's headroom and the follower's VBE
+   meet the supply. Not fixed; it stands in signoff/pending.
+
 8. Gain partition and zero-level path
 =====================================
 

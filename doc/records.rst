@@ -16,9 +16,10 @@ nothing.
 The specification's ranges allow process, supply, temperature and passives
 to meet in ways that the three corners do not cover. `make crossings` runs
 each block's shortest bench (s11 and startup for the core, sub_dc and
-stability for the subtractor, function for the whole circuit) at the four
-corners below, and the sub_dc rows of benches/design.toml hold the pair's
-headroom there. The result is doc/crossings.md.
+stability for the subtractor, function for the whole circuit) and the
+testmode and transfer benches at the four corners below, and the sub_dc
+rows of benches/design.toml hold the pair's headroom there. The result is
+doc/crossings.md.
 
 =====================  =======  ======  ======  ===========  ===========
 Corner                 Process  Supply  Temp.   Resistors,   HBT
@@ -30,16 +31,18 @@ fast_passive_slow      ff       1.58 V  125 C   wcs          bcs
 slow_passive_fast      ss       1.43 V  -40 C   bcs          wcs
 =====================  =======  ======  ======  ===========  ===========
 
-Every row holds at the four crossings except the pair's forward VBC at
-fast_passive_slow, 331 mV against the 300 mV design rule, where the
+Every row holds at the four crossings except two. The pair's forward VBC
+reads 331 mV at fast_passive_slow against the 300 mV design rule, where the
 divider's rhigh leg at wcs raises the base while the follower's VBE is
-lowest. The pair's tail keeps 69 mV at slow_passive_fast, where the same
-leg at bcs lowers the base. The stability row at fast_hot_low read 43
-degrees in the first crossing run, in the zero-TC loop, and its Miller
-capacitor went from 26 to 34 um for the 51 degrees in the record. Three
-changes to the divider and the follower were tried against the VBC case
-(failure log 8.17), and the one that met it at both crossings failed the
-whole sign-off, so the case stands in signoff/pending.
+lowest, and the tail keeps 69 mV at slow_passive_fast, where the same leg
+at bcs lowers the base. Eight changes were tried against the VBC case
+(failure log 8.17 to 8.22), and none was kept. The top slope ratio reads
+0.717 at fast_hot_low and 1.279 at fast_passive_slow against 1.3, because
+at 1.43 V and 125 C the output compresses above about 0.6 V (failure log
+7.9). Both stand in signoff/pending. The test ratio at the crossings runs
+from -1.72 to -0.73 dB, within the span of the sign-off corners widened by
+0.5 dB. The stability row reads at least 49.5 degrees, at fast_hot_low in
+the zero-TC loop.
 
 2. Fast supply ramp
 ===================
@@ -137,3 +140,59 @@ transistor bench reads -5 dBm away from its corner's temperature except
 this record's comparison at 125 C. The model's test ratio runs from
 -0.18 dB at -40 C to -0.51 dB at 125 C, against -0.04 dB at 27 C on the
 transistors at typical.
+
+6. Settling over a microsecond
+==============================
+
+`make settling` runs benches/settle.sp at the three corners. It steps the
+77 GHz input from zero to -15 dBm and holds it for 1 us with 1 ps steps,
+and then raises TEST_EN with the -15 dBm tone on and holds it for 1 us.
+tools/post_settle.py reads each level over the last 10 ns and gives the
+time after which the one-period mean of OUT stays within 1 % of its step.
+The result is doc/settling.md, whose rows hold each time against the
+earliest reading of a sign-off bench and are missed.
+
+The table below gives the share of the 1 us step that OUT has reached at
+the times that the benches read, from the same runs.
+
+=============  ======  ======  ======  ======  ======  ===============
+Corner         3 ns    5 ns    25 ns   60 ns   100 ns  within 1 % from
+=============  ======  ======  ======  ======  ======  ===============
+tt             94.4 %  95.8 %  97.7 %  98.8 %  99.2 %  73 ns
+slow_cold      91.3 %  92.9 %  96.5 %  98.5 %  99.0 %  102 ns
+fast_hot       100.5 % 101.1 % 98.6 %  99.0 %  99.4 %  62 ns
+=============  ======  ======  ======  ======  ======  ===============
+
+The drift bench reads at 2.5 to 3 ns, the transfer bench 2.5 to 4 ns after
+each 1 dB step, the step bench's final value at 25 ns, and the testmode
+and noise benches at 55 to 60 ns. The test level stays within 1 % from
+104 ns after TEST_EN at tt, 151 ns at slow_cold and 46 ns at fast_hot,
+within the tester procedure's waits. Failure log 7.5 gives the tails.
+
+7. Overdrive record
+===================
+
+`make soa-record` runs the soa bench at the three corners and 1.58 V with
+a 1 us overdrive at +5 dBm, each level before it held for 60 ns and a
+recovery span of 400 ns, in place of the sign-off's 30 ns with no
+recovery. Its rows recovery_m15 and recovery_m30 in benches/design.toml
+hold the time until OUT stays within 1 % of its -15 dBm response and
+within 1 dB of equivalent input of its -30 dBm level.
+
+The record's bench failed at every corner, because OUT did not return
+within 1 % of its -15 dBm level in the 400 ns span. Its -30 dBm runs were
+stopped unfinished, and no doc/soa_record.md was written. The table below
+reads the finished -15 dBm traces of the same runs with the bench's own
+arithmetic (1 ns means). The level before the overdrive is itself read at
+60 ns, about 1.2 % short of settled (section 6).
+
+==========  =========================  ==========  ==============  ========
+Corner      OUT during the overdrive   -15 dBm     400 ns after    Error
+==========  =========================  ==========  ==============  ========
+tt          0.792 V                    0.1932 V    0.1978 V        +5.0 %
+slow_cold   0.707 V                    0.1840 V    0.1860 V        +2.4 %
+fast_hot    0.915 V                    0.2014 V    0.2112 V        +10.0 %
+==========  =========================  ==========  ==============  ========
+
+Failure log 7.6 and 7.8 give the slow states. The recovery stands in
+signoff/pending.

@@ -54,64 +54,73 @@ Two planted circuit faults, each a patch in tests/faults/ that the sign-off comm
 
 ## 4. Results
 
-The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. It comes from one whole run of .ci/run on a clean clone of commit b1162c9 with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). Every figure marked "extracted core" comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics. The sign-off command labels such mixed runs "schematic". Every figure marked "model" comes from the model bench at typical: the model row compares the fitted Verilog-A model with the whole circuit's transfer, and the rows model_det_resp to model_test_gain hold parameters fitted from the block benches of the same netlists. Rows with temperatures or supplies in `at` give the worst of those runs, and the drift and zero_spread rows the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
+The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. It comes from one whole run of .ci/run on a clean clone of commit 5f75c21 with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). Every figure marked "extracted core" comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics. The sign-off command labels such mixed runs "schematic". Every figure marked "model" comes from the model bench at typical: the model row compares the fitted Verilog-A model with the whole circuit's transfer, and the rows model_det_resp to model_test_gain hold parameters fitted from the block benches of the same netlists. Rows with temperatures or supplies in `at` give the worst of those runs, the soa rows are read at a supply of 1.58 V at each corner, and the drift and zero_spread rows give the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| function_tt | >= 15 mV | 92.12 | not run | not run | extracted core |
-| function | >= 15 mV | 92.12 | 78.94 | 102 | extracted core |
+| function_tt | >= 15 mV | 92.06 | not run | not run | extracted core |
+| function | >= 15 mV | 92.06 | 78.98 | 102 | extracted core |
 | transfer_monotonic | >= 1 | 1 | 1 | 1 | extracted core |
-| transfer_slope | >= 0.7 mV/dB | 0.7548 | 0.7563 | 0.7258 | extracted core |
-| transfer_unsaturated | >= 1.3 | 1.498 | 1.566 | 1.329 | extracted core |
-| rise | <= 2 ns | 1.187 | 1.374 | 0.8944 | extracted core |
-| rise_stretch (stretch) | <= 1 ns | 1.187 | 1.374 | 0.8944 | extracted core |
-| drift | <= 1.5 dB | 1.175 | 1.267 | 0.8337 | extracted core |
-| test_ratio_low | >= -40 dB | -0.4921 | -1.869 | 0.437 | extracted core |
-| test_ratio_high | <= 40 dB | 0.03306 | -0.5873 | 0.5457 | extracted core |
-| s11 | <= -8 dB | -17.89 | -16.21 | -19.63 | extracted core |
-| mds | <= -32 dBm | -33.99 | -34.59 | -33.37 | extracted core |
-| mds_stretch (stretch) | <= -37 dBm | -33.99 | -34.59 | -33.37 | extracted core |
-| power | <= 5.5 mW | 4.946 | not run | not run | extracted core |
+| transfer_slope | >= 0.7 mV/dB | 0.7544 | 0.7555 | 0.7255 | extracted core |
+| transfer_unsaturated | >= 1.3 | 1.499 | 1.569 | 1.329 | extracted core |
+| rise | <= 2 ns | 1.185 | 1.375 | 0.8935 | extracted core |
+| rise_stretch (stretch) | <= 1 ns | 1.185 | 1.375 | 0.8935 | extracted core |
+| drift | <= 1.5 dB | 1.039 | 1.137 | 0.7016 | extracted core |
+| test_ratio_low | >= -40 dB | -1.001 | -1.256 | -0.9457 | extracted core |
+| test_ratio_high | <= 40 dB | -0.9447 | -1.074 | -0.8109 | extracted core |
+| s11 | <= -8 dB | -17.88 | -16.2 | -19.62 | extracted core |
+| mds | <= -32 dBm | -34.11 | -34.8 | -33.35 | extracted core |
+| mds_stretch (stretch) | <= -37 dBm | -34.11 | -34.8 | -33.35 | extracted core |
+| power | <= 5.5 mW | 4.944 | not run | not run | extracted core |
 | startup | >= 1 uA | 19.97 | 14.08 | 29.38 | extracted core |
-| stability | >= 45 deg | 60.75 | 55.47 | 50.41 | extracted core |
-| model | <= 0.5 dB | 0.1077 | not run | not run | model |
-| vbc_forward | <= 300 mV | 222.4 | 177 | 261.3 | extracted core |
-| zero_level | 0.09 to 0.11 V | 0.09903 | 0.0983 | 0.1028 | extracted core |
-| zero_spread | 0.07 to 0.13 V | 0.1196 | 0.1158 | 0.1245 | extracted core |
+| stability | >= 45 deg | 60.85 | 55.6 | 48.51 | extracted core |
+| model | <= 0.5 dB | 0.1081 | not run | not run | model |
+| vbc_forward | <= 300 mV | 222.6 | 177.7 | 261.4 | extracted core |
+| zero_level | 0.09 to 0.11 V | 0.09861 | 0.09748 | 0.1027 | extracted core |
+| zero_spread | 0.07 to 0.13 V | 0.0888 | 0.08676 | 0.1134 | extracted core |
+| soa_vce | <= 1.6 V | 1.598 | 1.593 | 1.597 | extracted core |
+| soa_thin_oxide | <= 1.32 V | 1.288 | 1.206 | 1.406 | extracted core |
+| vbc_forward_top | <= 300 mV | 281.2 | 294 | 261.3 | extracted core |
+| supply_ripple | <= 11 mV | 9.179 | 10.45 | 7.935 | extracted core |
+| supply_ripple_target (stretch) | <= 2 mV | 9.179 | 10.45 | 7.935 | extracted core |
 | model_det_resp | 1530 to 1880 V/W | 1705 | not run | not run | model |
-| model_det_resp_x | -0.44 to -0.24 | -0.3408 | not run | not run | model |
-| model_pair_gain | 1.71 to 2.09 | 1.9 | not run | not run | model |
-| model_pair_gain_x | 0.17 to 0.37 | 0.2703 | not run | not run | model |
-| model_zero | 0.09 to 0.11 V | 0.1003 | not run | not run | model |
-| model_test_gain | -1.5 to 1.5 dB | -0.1849 | not run | not run | model |
+| model_det_resp_x | -0.44 to -0.24 | -0.3411 | not run | not run | model |
+| model_pair_gain | 1.71 to 2.09 | 1.899 | not run | not run | model |
+| model_pair_gain_x | 0.17 to 0.37 | 0.2692 | not run | not run | model |
+| model_zero | 0.09 to 0.11 V | 0.1001 | not run | not run | model |
+| model_test_gain | -1.5 to 1.5 dB | -0.59 | not run | not run | model |
 
 The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a capacitance-only extraction, the planted layout fault (a dummy npn wired in parallel with a detector instance) caught by LVS, and its one row below.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| core_function | >= 15 mV | 92.12 | 78.92 | 102 | extracted core |
+| core_function | >= 15 mV | 92.1 | 78.99 | 102 | extracted core |
 
-signoff/brim.toml ended in SIGNOFF OPEN. Every binding row is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.11 dB of equivalent input, at -30 dBm. Both planted circuit faults were caught. With the IPTAT2 slip the pair's gain exponent read 0.063 against its 0.17 to 0.37 band (0.270 without it), and with DET and REF swapped the function_tt row read -58.0 mV. The test-ratio spread goal reads 2.41 dB against 2 after three recorded attempts and stands in signoff/pending with its cause. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
+signoff/brim.toml ended in SIGNOFF OPEN. Every row of the specification is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.11 dB of equivalent input. The test-ratio spread reads 0.44 dB (from -1.26 dB at slow_cold and 125 C to -0.81 dB at fast_hot and -40 C), inside the specification's goal of 2 dB and the design goal of 1.6 dB. Both planted circuit faults were caught. The one open row is soa_thin_oxide at fast_hot, 1.41 V against the project's 1.32 V rule, on the test arm's switch in test mode, which stands in signoff/pending. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm, supply ripple within 2 mV) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
-That .ci/run took 28.6 minutes on 8 cores and 125.6 CPU-minutes of user and system time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit; a record run of the model shared the machine for its first 20 minutes. A second whole run on a clean clone of commit 7de81d8, whose circuits, benches and configurations equal those of b1162c9, ran with nothing beside it and gave the same values.csv in 31.1 minutes and 139.7 CPU-minutes, so the CPU time of one configuration varies by about 10 % between runs on this machine. The table below gives each bench's and each fault's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to the configuration's share of the user time (about 119 CPU-minutes); signoff/brim_core.toml took about 5 CPU-minutes, most of it in its function bench.
+Four more items stand in signoff/pending with their causes. At the crossings, outside CI, the pair's forward VBC reaches 331 mV at fast_passive_slow, and a loop that held it at 152 to 174 mV everywhere broke the top slope ratio and the supply ripple (failure log 8.18 to 8.22), while the top slope ratio itself reads 0.717 at fast_hot_low and 1.279 at fast_passive_slow (failure log 7.9). No bench reads its levels within 1 % of their settled value: the settling record gives 62 to 102 ns to 1 %, the testmode and noise benches now read at 55 to 60 ns (98.5 to 99.0 % of the settled step), and the drift, transfer and step benches still read 2.5 to 4 ns after their edges (failure log 7.5). After a 1 us overdrive OUT does not return within 1 % of its -15 dBm level in 400 ns, and the recovery runs in the overdrive record only, because CI cannot afford it (failure log 7.6 and 7.8).
 
-| Bench or fault | Runs | CPU-minutes |
+The supply bench puts 20 mV on VCC and reads the ripple at OUT: up to 10.5 mV (slow_cold, 100 MHz at zero input), against a design target of 2 mV. Its row holds what the design reaches. At -15 dBm only the 100 and 500 MHz tones are run, because lower tones under a 77 GHz carrier need microseconds of 1 ps steps.
+
+That .ci/run took 25.8 minutes on 8 cores and 122.2 CPU-minutes of user and system time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. Three runs of the soa record shared the machine throughout, which raises each run's CPU time by an amount that was not measured. An earlier whole run of commit 2a011b7, which differs from 5f75c21 in tests and comments only, also ended in SIGNOFF OPEN with the same open row, in 22.4 minutes and 138.8 CPU-minutes with six record runs beside it, and one of commit 7fa38e0, before the testmode and noise benches read at 60 ns, took 15.6 minutes and 83.2 CPU-minutes. The CPU time of a whole run therefore moves by tens of percent with what shares the machine. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to about 109 CPU-minutes, the configuration's share less its faults. The two faults took 228 s of wall time together, and signoff/brim_core.toml about 5 CPU-minutes.
+
+| Bench | Runs | CPU-minutes |
 |---|---|---|
-| drift | 36 | 41.5 |
-| transfer | 3 | 30.1 |
-| step | 3 | 11.2 |
-| testmode | 9 | 11.1 |
-| fault iptat2_mirror (model bench) | 1 | 5.9 |
-| model | 1 | 5.8 |
-| function | 3 | 5.4 |
-| startup | 15 | 2.8 |
-| noise | 3 | 2.1 |
-| power | 1 | 1.3 |
-| fault det_ref_swapped (function_tt) | 1 | 1.1 |
+| testmode | 9 | 32.7 |
+| drift | 36 | 25.0 |
+| transfer | 3 | 15.3 |
+| soa | 3 | 9.0 |
+| noise | 3 | 8.6 |
+| step | 3 | 5.0 |
+| supply | 3 | 4.5 |
+| model | 1 | 3.7 |
+| function | 3 | 2.1 |
+| startup | 15 | 2.0 |
+| power | 1 | 0.9 |
 | stability | 3 | 0.4 |
 | s11 | 3 | 0.1 |
 
-Four records outside CI are in doc/records.rst: the crossings of process, supply, temperature and passives (every row holds except the pair's forward VBC at 331 mV with ff transistors at 125 C and wcs passives, which stands in signoff/pending after three recorded attempts, failure log 8.17), a 10 ns supply ramp (the core starts at every corner, and no thin-oxide device of those watched sees more than 0.94 V), the drift at 0 and 85 C with nominal models (inside the two ends that the drift row reads), and the model's full transfer, temperature sweep and test ratio, with the whole circuit's transfer at -40 and 125 C against the model's (within 0.08 dB from -30 to -12.5 dBm, and 0.53 dB at -5 dBm and 125 C). doc/datasheet.rst shows the same figures from the same run.
+Six records outside CI are in doc/records.rst. The crossings of process, supply, temperature and passives now include the testmode and transfer benches: every row holds except the pair's forward VBC (331 mV at fast_passive_slow) and the top slope ratio (0.717 at fast_hot_low and 1.279 at fast_passive_slow), both in signoff/pending. The settling record holds a -15 dBm step and the test mode for 1 us each and gives 62 to 102 ns to 1 % for the 77 GHz level. The overdrive record holds +5 dBm for 1 us at 1.58 V, after which OUT still reads 2.4 to 10 % of the -15 dBm response high 400 ns later, so its bench shows no recovery. The fast supply ramp, the drift sweep through 0 and 85 C and the model records were not rerun on this circuit and stand as recorded for commit b1162c9. doc/datasheet.rst is regenerated from the same sign-off run; its model curves come from those model records.
 
 ## 5. Running it
 

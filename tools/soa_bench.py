@@ -353,7 +353,7 @@ def main():
     parser.add_argument("--overdrive", type=float, required=True,
                         help="length of the +5 dBm overdrive, s")
     parser.add_argument("--recovery", type=float, default=0.0,
-                        help="span after the overdrive, s; none runs no "
+                        help="span after the overdrive, s; 0 runs no "
                              "recovery")
     parser.add_argument("--test", type=float, default=150e-9,
                         help="length of the test-mode run, s")

@@ -98,7 +98,7 @@ The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PAS
 
 signoff/brim.toml ended in SIGNOFF OPEN. Every row of the specification is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.11 dB of equivalent input. The test-ratio spread reads 0.44 dB (from -1.26 dB at slow_cold and 125 C to -0.81 dB at fast_hot and -40 C), inside the specification's goal of 2 dB and the design goal of 1.6 dB. Both planted circuit faults were caught. The one open row is soa_thin_oxide at fast_hot, 1.41 V against the project's 1.32 V rule, on the test arm's switch in test mode, which stands in signoff/pending. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm, supply ripple within 2 mV) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
-Four more items stand in signoff/pending with their causes. At the crossings, outside CI, the pair's forward VBC reaches 331 mV at fast_passive_slow, and a loop that held it at 152 to 174 mV everywhere broke the top slope ratio and the supply ripple (failure log 8.18 to 8.22), while the top slope ratio itself reads 0.717 at fast_hot_low and 1.279 at fast_passive_slow (failure log 7.9). No bench reads its levels within 1 % of their settled value: the settling record gives 62 to 102 ns to 1 %, the testmode and noise benches now read at 55 to 60 ns (98.5 to 99.0 % of the settled step), and the drift, transfer and step benches still read 2.5 to 4 ns after their edges (failure log 7.5). After a 1 us overdrive OUT does not return within 1 % of its -15 dBm level in 400 ns, and the recovery runs in the overdrive record only, because CI cannot afford it (failure log 7.6 and 7.8).
+Five more items stand in signoff/pending with their causes. The fast_hot slope and top slope ratio keep only 3.6 and 2.2 % of margin against a design margin of 8 %. At the crossings, outside CI, the pair's forward VBC reaches 331 mV at fast_passive_slow, and a loop that held it at 152 to 174 mV everywhere broke the top slope ratio and the supply ripple (failure log 8.18 to 8.22), while the top slope ratio itself reads 0.717 at fast_hot_low and 1.279 at fast_passive_slow (failure log 7.9). No bench reads its levels within 1 % of their settled value: the settling record gives 62 to 102 ns to 1 %, the testmode and noise benches now read at 55 to 60 ns (98.5 to 99.0 % of the settled step), and the drift, transfer and step benches still read 2.5 to 4 ns after their edges (failure log 7.5). After a 1 us overdrive OUT does not return within 1 % of its -15 dBm level in 400 ns, and the recovery runs in the overdrive record only, because CI cannot afford it (failure log 7.6 and 7.8).
 
 The supply bench puts 20 mV on VCC and reads the ripple at OUT: up to 10.5 mV (slow_cold, 100 MHz at zero input), against a design target of 2 mV. Its row holds what the design reaches. At -15 dBm only the 100 and 500 MHz tones are run, because lower tones under a 77 GHz carrier need microseconds of 1 ps steps.
 

@@ -102,7 +102,7 @@ Five more items stand in signoff/pending with their causes. The fast_hot slope a
 
 The supply bench puts 20 mV on VCC and reads the ripple at OUT: up to 10.5 mV (slow_cold, 100 MHz at zero input), against a design target of 2 mV. Its row holds what the design reaches. At -15 dBm only the 100 and 500 MHz tones are run, because lower tones under a 77 GHz carrier need microseconds of 1 ps steps.
 
-That .ci/run took 25.8 minutes on 8 cores and 122.2 CPU-minutes of user and system time, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. Three runs of the soa record shared the machine throughout, which raises each run's CPU time by an amount that was not measured. An earlier whole run of commit 2a011b7, which differs from 5f75c21 in tests and comments only, also ended in SIGNOFF OPEN with the same open row, in 22.4 minutes and 138.8 CPU-minutes with six record runs beside it, and one of commit 7fa38e0, before the testmode and noise benches read at 60 ns, took 15.6 minutes and 83.2 CPU-minutes. The CPU time of a whole run therefore moves by tens of percent with what shares the machine. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to about 109 CPU-minutes, the configuration's share less its faults. The two faults took 228 s of wall time together, and signoff/brim_core.toml about 5 CPU-minutes.
+That .ci/run took 25.8 minutes on 8 cores and 122.2 CPU-minutes of user and system time, with three runs of the overdrive record sharing the machine. A second whole run on a clean clone of commit 5b89221, which differs from 5f75c21 in documents, the pending list and one help string, ran with nothing beside it and gave the same results table in 19.9 minutes and 122.6 CPU-minutes, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. A run of commit 7fa38e0, before the testmode and noise benches read at 60 ns, took 83.2 CPU-minutes with record runs beside it, and one of 2a011b7 took 138.8 with six beside it, so the CPU time of a whole run moves by tens of percent with what shares the machine. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to about 109 CPU-minutes, the configuration's share less its faults. The two faults took 228 s of wall time together, and signoff/brim_core.toml about 5 CPU-minutes.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|

@@ -436,14 +436,15 @@ CARRIER_PERIOD = 1 / 77e9
 RECOVERY_DB    = 1.0
 
 
-def recovery_time(time, value, event, stop, low, high):
-    """Time from event until the one-carrier-period mean of value enters
-    [low, high] for good. It must stay inside for the last tenth of the
-    span, or the recovery is not shown."""
+def recovery_time(time, value, event, stop, low, high,
+                  period=CARRIER_PERIOD):
+    """Time from event until the one-period mean of value enters [low, high]
+    for good. It must stay inside for the last tenth of the span, or the
+    recovery is not shown. One mean a period is fine enough for spans of
+    up to a microsecond."""
     if not high > low:
         fail(f"empty band {low:g} to {high:g} V")
-    instants, means = cycle_means(time, value, event, stop, CARRIER_PERIOD,
-                                  points=1)
+    instants, means = cycle_means(time, value, event, stop, period, points=1)
     outside = np.flatnonzero((means < low) | (means > high))
     if outside.size == 0:
         return instants[0] - event
@@ -464,15 +465,8 @@ def settling_figures(name, time, value, end, period):
     if step <= 0:
         fail(f"{name}: step of {step * 1e3:.4g} mV, not positive")
     share = SETTLE_SHARE * step
-    # one mean a period is fine enough for a span of a microsecond
-    instants, means = cycle_means(time, value, 0.0, end - 10e-9, period,
-                                  points=1)
-    outside = np.flatnonzero(np.abs(means - level) > share)
-    settled = (instants[outside[-1]] + instants[1] - instants[0]
-               if outside.size else instants[0])
-    if settled > (end - 10e-9) * 0.9:
-        fail(f"{name}: still outside 1 % of its level at "
-             f"{settled * 1e9:.4g} ns")
+    settled = recovery_time(time, value, 0.0, end - 10e-9, level - share,
+                            level + share, period)
     return [(f"{name}_step_mv", step * 1e3),
             (f"{name}_settle_ns", settled * 1e9)]
 

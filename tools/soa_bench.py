@@ -19,10 +19,10 @@ DUT = ("x_dut", "brim",
        ["vcc", "0", "rf_e", "rf_ret", "iref", "test_in", "test_en", "out"])
 
 NPN = "npn13g2"
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # The kit's least BVCEO, with the base open; devices above it are listed
 BVCEO_MIN = 1.4
-THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Collectors of the detector, the reference and both sides of the pair,
 # whose forward VBC the vbc rows hold

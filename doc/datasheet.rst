@@ -155,6 +155,8 @@ steady operation in which thin-oxide devices come near the kit's 1.6 V
 (the zero state before start-up and a fast supply ramp) are checked in
 Brim records outside the sign-off run, section 4.
 
+.. stress-begin
+
 The soa bench of the sign-off reads every npn13G2 and thin-oxide MOS at a
 supply of 1.58 V at each corner, over a transient from zero input through
 -15 dBm, -5 dBm and 30 ns of +5 dBm overdrive, and over a test-mode run.
@@ -186,6 +188,8 @@ section 6 (schematic subtractor and test block, extracted core).
      - 0.79 V
      - detector, at the carrier's peaks
 
+.. stress-end
+
 The thin-oxide figure at fast_hot exceeds the design rule of 1.32 V. The
 test arm's switch sees its gate at TEST_EN's level while RF_RET swings
 below ground under the tone. It lies within the kit's 1.6 V and arises in
@@ -204,7 +208,7 @@ an open base. The table below names every npn13G2 whose VCE exceeds
    * - Devices
      - Largest VCE
      - Base drive
-   * - Test stage, 16 units (test mode only)
+   * - Test stage, 16 units
      - 1.598 V
      - 1 kOhm feed from the bias reference, and the 1.5 pF input capacitor
        from TEST_IN's 67 Ohm termination

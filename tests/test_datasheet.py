@@ -24,6 +24,8 @@ SHEET   = """Title
 
 Text before.
 
+.. stress-begin
+.. stress-end
 .. conditions-begin
 stale text
 .. conditions-end
@@ -75,9 +77,29 @@ def write_log(path, figures):
                             for name, value in figures.items()))
 
 
+# The test stage sets the mission-mode VCE at every corner but slow_cold,
+# where the detector does
+def write_soa_worst(path, corner):
+    blocks = {name: "brim_test" for name, _ in datasheet.STRESS_FIGURES}
+    blocks["vbe_reverse_max_v"] = "brim_core"
+    if corner == "slow_cold":
+        blocks["vce_mission_max_v"] = "brim_core"
+    values = {name: 1.5 + 0.01 * index + 0.001 * CORNERS.index(corner)
+              for index, (name, _) in enumerate(datasheet.STRESS_FIGURES)}
+    values["vbc_every_test_mv"] = {"fast_hot": 307.2}.get(corner, 281.4)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(
+        f"{name:24s} {values[name]:10.4f}  {blocks[name]:10s} x_dut.xq (a b "
+        f"c 0)\n" for name in values)
+        + "above_bvceo_v              1.5982  brim_test  x_dut.xq (a b c 0)\n"
+        + "above_bvceo_v              1.4521  brim_core  x_dut.xd (d e f 0)\n")
+
+
 def write_run(spec):
     lines = ["row,where,value,unit,netlist"]
     for corner in CORNERS:
+        write_soa_worst(spec / "soa" / f"{corner}_vdd_1.58" / "soa_worst.txt",
+                        corner)
         folder = spec / "transfer" / corner
         folder.mkdir(parents=True)
         write_transfer(folder / "transfer.dat")
@@ -245,6 +267,61 @@ def test_worst_figure_per_corner_in_either_order(tmp_path, order):
 
 
 # ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+
+def test_stress_table_gives_each_corner_and_the_block_that_sets_it(run):
+    spec, _ = run
+    setup = datasheet.Setup(CONFIGS)
+    worst = {corner: datasheet.soa_worst(spec, setup, corner)
+             for corner in setup.names}
+    text = datasheet.stress_block(setup, worst, "test")
+    rows = {}
+    for block in text.split("   * - ")[2:]:
+        cells = [block.splitlines()[0]] + [
+            line.strip()[2:] for line in block.splitlines()[1:]
+            if line.strip().startswith("- ")]
+        rows[cells[0]] = cells[1:]
+    assert rows["Largest npn13G2 VCE, mission mode"] == [
+        "1.500 V", "1.501 V", "1.502 V",
+        "brim_test (tt, fast_hot), brim_core (slow_cold)"]
+    assert rows["Largest npn13G2 VCE in brim_test, mission mode"] == [
+        "1.510 V", "1.511 V", "1.512 V", "brim_test"]
+    assert rows["Largest reverse VBE"][-1] == "brim_core"
+    assert rows["Largest forward VBC, test mode"] == [
+        "281 mV", "281 mV", "307 mV", "brim_test"]
+    assert "30 ns of +5 dBm overdrive" in text
+    assert "supply of 1.58 V" in text and "Quantity at 1.58 V" in text
+
+
+@pytest.mark.parametrize("corners, expected", [
+    (("tt", "fast_hot"), "brim_test"),
+    (("slow_cold", "tt"), "brim_core (slow_cold), brim_test (tt)"),
+])
+def test_set_by_names_corners_only_where_blocks_differ(corners, expected):
+    blocks = {"tt": "brim_test", "fast_hot": "brim_test",
+              "slow_cold": "brim_core"}
+    assert datasheet.set_by(blocks, corners) == expected
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("vce_test_max_v", "vce_other_v"),
+     "missing vce_test_max_v"),
+    (lambda text: text.replace("1.5220", "fast"), "not a number"),
+    (lambda text: text.replace("1.5220", "nan"), "not finite"),
+    (lambda text: text + "vce_test_max_v 1.6\n", "garbled"),
+    (lambda text: text + text.splitlines()[0] + "\n", "twice"),
+])
+def test_garbled_soa_worst_table_fails(run, damage, message, capsys):
+    spec, out = run
+    path = spec / "soa" / "fast_hot_vdd_1.58" / "soa_worst.txt"
+    path.write_text(damage(path.read_text()))
+    assert generate(spec, out) == 1
+    assert message in capsys.readouterr().err
+    assert (out / "datasheet.rst").read_text() == SHEET
+
+
+# ----------------------------------------------------------------------------
 # Markers
 # ----------------------------------------------------------------------------
 
@@ -321,6 +398,7 @@ def test_missing_or_garbled_model_records_fail(run, tmp_path, content,
 
 
 @pytest.mark.parametrize("damage", [
+    "soa/slow_cold_vdd_1.58/soa_worst.txt",
     "drift/tt_sample_7/post.log",
     "testmode/fast_hot_temp_125/post.log",
     "transfer/slow_cold/transfer.dat",

@@ -21,6 +21,7 @@ from matplotlib.patches import FancyBboxPatch
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import brim_measure as measure
 import results_table
+import soa_bench
 
 ROOT        = Path(__file__).resolve().parent.parent
 CONFIGS     = ("signoff/brim.limits.toml", "signoff/brim.toml")
@@ -40,6 +41,21 @@ VOLTMETER_MV      = 0.5
 LOOP_POINTS_DBM   = (-20, -15, -10, -5)
 RISE_BANDWIDTH    = 0.35
 CROSSOVER_SHARE   = 0.2
+
+# Device stress: the soa bench's figures in the absolute limits, each with
+# its words, from the worst table that the bench writes in its run folder
+SOA_WORST = "soa_worst.txt"
+STRESS_FIGURES = (
+    ("vce_mission_max_v",       "Largest npn13G2 VCE, mission mode"),
+    ("vce_mission_brim_test_v", "Largest npn13G2 VCE in brim_test, mission "
+                                "mode"),
+    ("vce_test_max_v",          "Largest npn13G2 VCE, test mode"),
+    ("vbe_reverse_max_v",       "Largest reverse VBE"),
+    ("thin_oxide_max_v",        "Largest thin-oxide terminal voltage"),
+    ("vbc_every_mission_mv",    "Largest forward VBC, mission mode without "
+                                "the overdrive"),
+    ("vbc_every_test_mv",       "Largest forward VBC, test mode"),
+)
 
 # Figures
 FIGURE_SIZE   = (5.0, 3.2)
@@ -87,12 +103,13 @@ class Setup:
                 return row
         fail(f"no [[spec]] row has the figure {figure}")
 
-    def post(self, bench):
-        """Positional words and --options of a bench's post command."""
+    def post(self, bench, key="post"):
+        """Positional words and --options of a bench's post command, or of
+        its command where key is "command"."""
         entry = self.benches.get(bench)
-        if not entry or "post" not in entry:
-            fail(f"bench {bench} has no post command in the configuration")
-        words = shlex.split(entry["post"])
+        if not entry or key not in entry:
+            fail(f"bench {bench} has no {key} command in the configuration")
+        words = shlex.split(entry[key])
         scripts = [index for index, word in enumerate(words)
                    if word.endswith(".py")]
         if not scripts:
@@ -109,10 +126,10 @@ class Setup:
                 positional.append(word)
         return positional, options
 
-    def post_number(self, bench, name):
-        value = self.post(bench)[1].get(name)
+    def post_number(self, bench, name, key="post"):
+        value = self.post(bench, key)[1].get(name)
         if value is None:
-            fail(f"bench {bench}'s post command has no --{name}")
+            fail(f"bench {bench}'s {key} command has no --{name}")
         return number(value, f"bench {bench} --{name}")
 
     def source(self, row):
@@ -257,6 +274,37 @@ def gain_change(outputs, label, where):
     if calibrated <= 0 or drifted <= 0:
         fail(f"{where}: the -15 dBm step is not positive")
     return 20 * math.log10(drifted / calibrated)
+
+
+def soa_supply(setup):
+    """Supply of the soa rows, which names their run folders."""
+    vdd = setup.row_by_figure("soa.vce_max_v").get("at", {}).get("vdd")
+    if not isinstance(vdd, (int, float)):
+        fail("the soa_vce row names no single supply in its 'at'")
+    return float(vdd)
+
+
+def soa_worst(spec, setup, corner):
+    """Each stress figure of the soa run at a corner, as (value, block)."""
+    folder = f"{corner}_vdd_{soa_supply(setup):g}"
+    path = run_file(spec, "soa", folder, SOA_WORST)
+    found = {}
+    for index, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        where = f"{path.name}:{index}"
+        if len(fields) < 4:
+            fail(f"{where}: garbled line: {line.strip()}")
+        if fields[0] == "above_bvceo_v":
+            continue
+        if fields[0] in found:
+            fail(f"{where}: {fields[0]} given twice")
+        found[fields[0]] = (number(fields[1], where), fields[2])
+    missing = [name for name, _ in STRESS_FIGURES if name not in found]
+    if missing:
+        fail(f"{path}: missing {', '.join(missing)}")
+    return found
 
 
 def model_records(folder):
@@ -629,6 +677,45 @@ def tester_block(setup, runs, drift, drift_temperatures):
                       "Upper limit (dB)"], limit_lines)])
 
 
+def set_by(blocks, corners):
+    """The blocks that set a figure, each with its corners where they
+    differ."""
+    by_block = {}
+    for corner in corners:
+        by_block.setdefault(blocks[corner], []).append(corner)
+    if len(by_block) == 1:
+        return next(iter(by_block))
+    return ", ".join(f"{block} ({', '.join(names)})"
+                     for block, names in by_block.items())
+
+
+def stress_block(setup, worst, run):
+    vdd = soa_supply(setup)
+    overdrive = setup.post_number("soa", "overdrive", "command")
+    lines = []
+    for figure, about in STRESS_FIGURES:
+        cells, blocks = [], {}
+        for corner in setup.names:
+            value, blocks[corner] = worst[corner][figure]
+            cells.append(f"{value:.0f} mV" if figure.endswith("_mv")
+                         else f"{value:.3f} V")
+        lines.append([about] + cells + [set_by(blocks, setup.names)])
+    source = setup.source(setup.row_by_figure("soa.vce_max_v"))
+    widths = [34] + [11] * len(setup.names) + [22]
+    return "\n\n".join([
+        f"The soa bench of the sign-off reads every npn13G2 and thin-oxide "
+        f"MOS at a supply of {vdd:.2f} V at each corner. In mission mode it "
+        f"runs from zero input through -15 dBm, -5 dBm and "
+        f"{overdrive * 1e9:g} ns of +5 dBm overdrive, and separately from "
+        f"zero input straight to -5 dBm with a {soa_bench.EDGE * 1e12:g} ps "
+        f"edge. In test mode it raises TEST_EN with the tone applied. The "
+        f"table below gives its worst figures from the sign-off run of "
+        f"{run} ({source}, brim_sub and brim_test as schematics) with the "
+        f"block that sets each.",
+        list_table([f"Quantity at {vdd:.2f} V"] + list(setup.names)
+                   + ["Set by"], lines, widths)])
+
+
 def loop_block(setup, levels, rises):
     corners = setup.names
     lines = []
@@ -959,12 +1046,14 @@ def build(arguments):
                               "post.log")["rise_ns"] for corner in corners}
     tests = testmode_runs(spec, setup)
     drift, drift_temperatures = drift_runs(spec, setup)
+    worst = {corner: soa_worst(spec, setup, corner) for corner in corners}
     model = (model_records(arguments.model_records)
              if arguments.model_records else None)
 
     # Text, before anything is written
     comment = f".. {note}"
     blocks = {
+        "stress":          stress_block(setup, worst, run),
         "conditions":      conditions_block(setup),
         "characteristics": characteristics_block(setup, values, run),
         "curves":          curves_block(setup, run, model is not None),

@@ -258,6 +258,28 @@ sign-off runs.
    above about 0.6 V, where the bleed's headroom and the follower's VBE
    meet the supply. Not fixed; it stands in signoff/pending.
 
+7.10 Detector VCE of 1.603 V at a switch-on to -5 dBm
+   The soa bench's switch-on from zero input straight to -5 dBm with a
+   50 ps edge (1.58 V, extracted core) put 1.603 V on the detector's VCE at
+   slow_cold, against the kit's vce_max of 1.6 V, and 1.562 V at tt and
+   1.496 V at fast_hot. The step from -15 to -5 dBm in the same run gave
+   1.559, 1.516 and 1.454 V. Before the carrier has lowered DET through its
+   envelope filter, the first carrier peaks pull the emitter down from a
+   collector that still stands at its no-input level. Not fixed; it stands
+   in signoff/pending.
+
+7.11 Forward VBC of up to 307 mV in test mode
+   The soa bench's test-mode run (1.58 V) read a largest forward VBC of
+   306.7 mV at fast_hot, in the test stage's gain transistors, and
+   304.3 mV at slow_cold, at the pair's detector-side collector PC, against
+   300 mV; tt read 295.9 mV, also at PC. The test stage's collector sits in
+   RT, which carries the difference of the stage's 6.4 mA and the 4.8 mA
+   PMOS mirror, a level that nothing defines. At slow_cold PC already
+   stands 294.0 mV below the pair's base with no input, and test mode
+   lowers it by 10 mV more. Not fixed; the rebuild of the test block is to
+   define the stage's collector level, and both cases stand in
+   signoff/pending.
+
 8. Gain partition and zero-level path
 =====================================
 

@@ -471,6 +471,59 @@ def settling_figures(name, time, value, end, period):
             (f"{name}_settle_ns", settled * 1e9)]
 
 
+# ----------------------------------------------------------------------------
+# Carrier-free step into DET
+# ----------------------------------------------------------------------------
+
+DET_STEP_READINGS = (("3ns", 3e-9), ("10ns", 10e-9), ("30ns", 30e-9),
+                     ("100ns", 100e-9), ("1us", 1e-6))
+DET_STEP_FINAL    = 10e-9
+
+# With no carrier nothing needs averaging away, so the means of the
+# recovery arithmetic run over 0.1 ns, the settling figure's resolution.
+DET_STEP_MEAN     = 0.1e-9
+
+
+def det_step_figures(time, value, edge, span):
+    """Share of the step reached at each reading time after edge, against
+    the level over the last 10 ns of span, and the time until OUT stays
+    within 1 % of the step of that level. OUT must rest within that band
+    from the trace's start to the edge."""
+    if not span > DET_STEP_READINGS[-1][1] + DET_STEP_FINAL:
+        fail(f"span of {span:g} s does not reach past the last reading")
+    if not edge - time[0] >= BEFORE_EDGE:
+        fail(f"edge at {edge:g} s leaves under {BEFORE_EDGE:g} s of trace "
+             f"before it")
+    end = edge + span
+    if time[-1] < end - 1e-6 * span:
+        fail(f"trace ends at {time[-1]:g} s, before the span ends at "
+             f"{end:g} s")
+    end = min(end, time[-1])
+
+    initial = window_mean(time, value, edge - BEFORE_EDGE, edge)
+    final = window_mean(time, value, end - DET_STEP_FINAL, end)
+    step = final - initial
+    if step <= 0:
+        fail(f"step of {step * 1e3:.4g} mV, not positive")
+    share = SETTLE_SHARE * step
+
+    before = time <= edge
+    drift = float(np.max(np.abs(value[before] - initial)))
+    if drift > share:
+        fail(f"OUT moves {drift * 1e3:.4g} mV before the edge at "
+             f"{edge:g} s, more than 1 % of the step")
+
+    figures = [("out_step_mv", step * 1e3)]
+    for label, delay in DET_STEP_READINGS:
+        level = sample(time, value, edge + delay)
+        figures.append((f"share_{label}_pct",
+                        (level - initial) / step * 100))
+    settled = recovery_time(time, value, edge, end - DET_STEP_FINAL,
+                            final - share, final + share, DET_STEP_MEAN)
+    figures.append(("settle_ns", settled * 1e9))
+    return figures
+
+
 def recovery_figures(zero, level_15, level_30, mission, low, overdrive_end,
                      stop):
     """Recovery to 1 % of the -15 dBm response and to 1 dB of equivalent

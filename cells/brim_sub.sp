@@ -15,18 +15,18 @@
 xr_top_d   DET   PB_D  GND   rppd     w=4u    l=140u
 xr_bp_d    PB_D  RB_D  GND   rppd     w=4u    l=92u
 xr_bh_d    RB_D  GND   GND   rhigh    w=4u    l=70u
-* 1.9 and 0.47 pF, with the pair's 0.14 pF at the base, match the legs at
-* 27 C and hold the kT/C noise near 40 uV.
-* rhigh's TC detunes them by 3 to 5 % at the temperature ends, which settles
-* in 18 ns.
-xc_top_d   DET   PB_D        cap_cmim w=36u   l=36u
-xc_bot_d   PB_D  GND         cap_cmim w=17.7u l=17.7u
+* 0.95 and 0.14 pF, with the pair's 0.14 pF at the base, match the legs
+* at 27 C. rhigh's TC detunes them by 3 to 5 % at the temperature ends,
+* so they are kept small: the detuning then settles in 8 ns, and the kT/C
+* noise rises to about 60 uV.
+xc_top_d   DET   PB_D        cap_cmim w=25.4u l=25.4u
+xc_bot_d   PB_D  GND         cap_cmim w=9.6u  l=9.6u
 
 xr_top_r   REF   PB_R  GND   rppd     w=4u    l=140u
 xr_bp_r    PB_R  RB_R  GND   rppd     w=4u    l=92u
 xr_bh_r    RB_R  GND   GND   rhigh    w=4u    l=70u
-xc_top_r   REF   PB_R        cap_cmim w=36u   l=36u
-xc_bot_r   PB_R  GND         cap_cmim w=17.7u l=17.7u
+xc_top_r   REF   PB_R        cap_cmim w=25.4u l=25.4u
+xc_bot_r   PB_R  GND         cap_cmim w=9.6u  l=9.6u
 
 * ----------------------------------------------------------------------------
 * Subtracting pair
@@ -96,6 +96,10 @@ xm_sq_sub  IEF   ITAIL GND GND sg13_lv_nmos w=10u  l=2u ng=1
 * sit behind a 330 kHz low-pass.
 xr_tail_f  IEF   TAIL_G GND  rhigh    w=0.5u  l=40u
 xc_tail_f  TAIL_G GND        cap_cmim w=50u   l=50u
+* TAIL follows the signal and kicks the gate through the tail's Cgd. PC
+* moves the other way, six times as far, so a sixth of that Cgd from PC
+* cancels the kick.
+xc_tail_n  PC    TAIL_G      cap_cmim w=5.7u  l=5.7u
 
 * 0.8 mA tail, and a 0.4 mA replica tail of half its 960 um2. The tail's
 * law keeps the standing drop at -40 C and 1.58 V near the zero level's need
@@ -127,10 +131,22 @@ xr_snk_f   SNK_N SNK_G GND   rhigh    w=0.5u  l=40u
 xc_snk_f   SNK_G GND         cap_cmim w=30u   l=30u
 
 * 0.2 mA sinks for the output follower and its replica
-xm_ef      OUT   IEF   GND GND sg13_lv_nmos w=120u l=2u ng=12
-+ as=20.4p ad=20.4p ps=144u pd=144u
-xm_ef_x    OUT_X IEF   GND GND sg13_lv_nmos w=120u l=2u ng=12
-+ as=20.4p ad=20.4p ps=144u pd=144u
+* Their gates hang on a diode of their own, fed from the servo's PMOS
+* mirror, since OUT's swing through the sinks' Cgd otherwise moves IEF and
+* with it every mirror of the block.
+xm_ef_p    EF_G  AMP_B VCC VCC sg13_hv_pmos w=4u l=1u ng=1
++ as=1.4p  ad=1.4p  ps=8.7u pd=8.7u
+xm_ef_d    EF_G  EF_G  GND GND sg13_lv_nmos w=5u   l=1u ng=1
++ as=0.9p  ad=0.9p  ps=7u   pd=7u
+xm_ef_c    GND   EF_G  GND GND sg13_lv_nmos w=50u  l=4u ng=5
++ as=8.5p  ad=8.5p  ps=60u  pd=60u
+* OUT moves with PC and PC_R the other way, so a capacitor from PC_R
+* cancels the kick of the real sink's Cgd.
+xc_ef_n    PC_R  EF_G        cap_cmim w=7.6u  l=7.6u
+xm_ef      OUT   EF_G  GND GND sg13_lv_nmos w=60u  l=1u ng=12
++ as=10.2p ad=10.2p ps=84u  pd=84u
+xm_ef_x    OUT_X EF_G  GND GND sg13_lv_nmos w=60u  l=1u ng=12
++ as=10.2p ad=10.2p ps=84u  pd=84u
 xm_amp_in  AMP_B IEF   GND GND sg13_lv_nmos w=10u  l=2u ng=1
 + as=1.7p  ad=1.7p  ps=12u  pd=12u
 
@@ -243,6 +259,10 @@ xr_bleed_f BLEED BLEED_F VCC rhigh    w=0.5u  l=7.35u
 xc_bleed_f BLEED_F VCC       cap_cmim w=51.6u l=51.6u
 xm_bleed   PC    BLEED_F VCC VCC sg13_lv_pmos w=180u l=0.5u ng=24
 + as=20.4p ad=20.4p ps=136u pd=136u
+* PC's swing kicks the filtered gate through the bleed's Cgd. PC_R moves
+* the other way by the ratio of the two loads, so 2.3 times that Cgd from
+* PC_R cancels the kick.
+xc_bleed_n PC_R  BLEED_F     cap_cmim w=10.8u l=10.8u
 xm_bleed_x PC_X  BLEED VCC VCC sg13_lv_pmos w=180u l=0.5u ng=24
 + as=20.4p ad=20.4p ps=136u pd=136u
 

@@ -167,3 +167,190 @@ zero-level row moves with it, at the same width.
 
 The bias generator, the detector's DC return, CRET, the input network and
 the test path's interface are unchanged by this step.
+
+9. Output range at the low supply
+=================================
+
+Sections 9 to 14 were written for the fifth step, which asks the output to
+keep its range at every legal point of the specification, including 1.43 V
+at 125 C with fast devices (the crossing fast_hot_low). They weigh the
+candidate output stages with figures from block benches and transfer runs
+of this step. Every figure below is from the schematic of the subtractor
+with brim_core extracted, typical models unless a corner is named.
+
+The table below gives the transfer bench's levels for the subtractor as
+landed (commit f6480b8), at the three corners and at fast_hot_low.
+
+=============  =======  ======  ===========  ===========  =========
+Corner         Supply   Temp.   OUT at       Slope at     Top slope
+                                -5 dBm       -30 dBm      ratio
+=============  =======  ======  ===========  ===========  =========
+tt             1.50 V   27 C    0.600 V      0.775 mV/dB  1.443
+slow_cold      1.43 V   -40 C   0.494 V      0.787 mV/dB  1.480
+fast_hot       1.58 V   125 C   0.678 V      0.721 mV/dB  1.335
+fast_hot_low   1.43 V   125 C   0.680 V      0.835 mV/dB  0.712
+=============  =======  ======  ===========  ===========  =========
+
+Eight per cent of margin on the -30 dBm slope at fast_hot asks 5 % more
+gain there, so the -5 dBm output at fast_hot rises to about 0.71 V, and
+the top slope ratio asks the stage to stay linear up to that level. At
+fast_hot_low the gain is 16 % higher than at fast_hot (section 11), so
+the same law asks about 0.8 V there. An npn follower's output cannot rise
+above VCC less its VBE, about 0.69 to 0.71 V at 1.43 V and 125 C and about
+0.54 V at 1.43 V and -40 C, and the bleed under the pair's load already
+compresses from about 0.6 V. A zero level lower than 0.10 V would buy at
+most 0.1 V, so the output's ceiling has to be set by a saturation voltage
+or the whole output path moved off the pair's VCC-referred load.
+
+The monitor ADC's input range is assumed to be 0.05 to 1.2 V, so the zero
+level may move between 0.05 and about 0.3 V, with the zero_level and
+zero_spread rows moved at the same width.
+
+10. Candidate output stages
+===========================
+
+The table below gives each candidate's ceiling and floor at the two
+1.43 V ends and its cost. Ceilings marked as measured come from DC sweeps
+of a current drawn from DET (sub_dc and its scratch copies), the others
+from the devices' VBE and VGS at those corners. Rise is for a 125 uA step
+drawn from DET (zero to the -15 dBm rectified current) into 1 pF and
+20 kOhm, and noise is sub_dc's output noise from 1 kHz to 500 MHz at tt.
+
+=========================  ==============  ==============  =============  ======================  ===========  =========
+Candidate                  Ceiling, 125 C  Ceiling, -40 C  Floor          Rise                    Noise        Supply
+=========================  ==============  ==============  =============  ======================  ===========  =========
+A npn follower on the      0.69 to 0.71 V  0.54 V          sink in        1.2 to 1.4 ns           426 uV       2.62 mA
+  VCC-referred load                                        triode         (step bench)
+  (landed)
+B as A with a gain that    as A            as A            as A           as A                    as A         as A
+  does not depend on VCC
+C fold into 2.7 kOhm to    0.65 to 0.70 V  about 0.67 V    weak-          1.9 to 2.4 ns at tt,    570 to       2.24 to
+  ground, PMOS and NMOS    (measured)                      inversion      2.8 to 5.3 ns at        735 uV       2.40 mA
+  followers                                                sink at 0.1 V  fast_hot
+D fold into 2.3 kOhm,      0.9 V, inputs   0.68 V          sink in        loop crossover 64 MHz   620 to       2.22 to
+  folded-cascode OTA with  0.85 V                          triode, about  at 51 deg, 111 MHz at   650 uV       2.60 mA
+  a PMOS common source                                     400 Ohm        21 deg; above 2 ns
+=========================  ==============  ==============  =============  ======================  ===========  =========
+
+Candidate B removes the gain's rise at 1.43 V, which lowers the -5 dBm
+output at fast_hot_low to about 0.71 V, still at the follower's ceiling,
+and leaves the supply path through the load, so it does not close the row.
+Candidates C and D refer the output to ground: the pair's detector-side
+collector current is subtracted from a fold current in a cascoded node PC
+held near VCC less 0.42 V, and a PMOS cascode carries the difference into a
+resistor to ground. In C two followers of opposite type shift that node to
+OUT, so the ceiling is a saturation voltage and a VGS under VCC; in D a
+closed loop drives a PMOS common source, whose ceiling is a saturation
+voltage alone. Both reject the supply through the fold and cannot carry
+the VCC-referred ripple that the landed stage passes.
+
+11. The fold's first cut
+========================
+
+The fold was built in a copy of the subtractor and taken through sub_dc,
+an AC sweep from a current drawn from DET, a DET step and the transfer
+bench. Its findings, each a failure log entry (8.23 to 8.27), set what the
+next attempt needs.
+
+- At the zero level the fold cascode carries only the zero level over the
+  transimpedance, 32 to 43 uA, where its 1/gm is near 1 kOhm. PC then
+  swings by about the DET step and kicks every gate at PC through Cgs and
+  Cgd. A second cascode under the fold resistor, bias branches of its own
+  for the replica, a gate diode of its own for the output sink (whose Cgd
+  otherwise moved IEF by 0.07 to 0.45 of the DET swing above 2 MHz), and a
+  booster on the cascode held by a reference of rppd and rhigh (PC 0.38 to
+  0.45 V under VCC over the corners and crossings) took the AC response
+  from +16 % to within 0.6 % up to 16 MHz, with the tail gate held by an
+  ideal capacitor in that diagnosis. The booster either rang
+  (crossover near the pole of PC, 1/gm against about 1 pF) or left PC to
+  swing for 3 to 10 ns after a step.
+- With about 1 pF at PC, the cascode needs C/gm of 1 to 2 ns to take up a
+  step at the zero level, so FOLD lags DET by 1 to 3 ns and the rise is
+  1.9 to 5.3 ns. A fold current of 32 to 43 uA is fixed by the zero level
+  and the transimpedance, so the next attempt needs a standing current
+  through the cascode that the output resistor does not carry, or a higher
+  zero level.
+- Every NMOS at OUT is in triode at 0.10 V. In D that makes the output
+  stage's gain about 1.3 at the zero level; in C the NMOS follower's gain
+  fell to 0.56 with a strong-inversion sink and to 0.93 to 0.97 with a
+  weak-inversion sink, which is saturated at 0.1 V at 27 C but not at
+  125 C.
+- The NMOS follower's body effect makes the follower pair's gain 0.77 to
+  0.86, so FOLD swings 1.2 to 1.3 times OUT, and FOLD then meets PC less
+  the cascode's saturation voltage near the top at fast_hot_low. Its
+  thin-oxide drain needs a resistor from VCC at 1.58 V, whose drop grew
+  with the sink's current at short channel length.
+- At 125 C the pair's gain is 15 to 18 % higher at 1.43 V than at 1.58 V
+  even with its collector 0.15 V reverse-biased, because the tail then sits
+  at 0.149 V, at its saturation edge. The gain's rise at the low supply is
+  the tail's headroom, not only the pair's forward VBC.
+- The fold resistor's current source adds 4kT/R of 0.55 kOhm at the
+  output's transimpedance, and the MOS followers add flicker noise, so the
+  output noise rose by 34 to 52 %, about 1.3 to 1.8 dB of minimum
+  detectable input.
+
+12. Where the test mode's 1 GHz ripple is filtered
+==================================================
+
+In mission mode nothing may hang on DET and REF beyond 20 fF each or
+store charge that an excursion of DET can move. DET and REF sit near VCC,
+so a switch at the collector's side must be a thick-oxide PMOS of a few
+hundred um, with 0.1 to 0.3 pF off, and a plate switched at its ground end
+floats and is dragged by DET. PC of the landed stage sits near VCC less
+0.65 V and swings up to VCC, so it has the same fault.
+
+The ripple is therefore filtered at FOLD once the fold lands: a node
+referred to ground, below 1 V, at about 2.7 kOhm. A series NMOS at FOLD's
+side adds only its drain's few fF in mission mode, where a shunt NMOS holds
+the plate at ground, so no charge floats. A pF-scale MOS capacitor then
+gives a corner of a few tens of MHz, which leaves the 1 GHz ripple below a
+tenth of the test step before the follower. The pair is differential, so
+it does not rectify a small symmetric ripple on its own. brim_sub then
+gets the port FOLD, and brim_test drives it in place of DET and REF. Until
+the fold lands, the test block keeps its plates on DET and REF.
+
+13. Settling of the landed subtractor
+=====================================
+
+The det_step block bench (a 125 uA current step drawn from DET with no
+carrier, OUT watched for 10 us) showed three slow states in the landed
+subtractor, each a high-impedance gate kicked through the Cgd of a device
+whose drain carries the signal (failure log 12.1): the tail gate, the
+bleed gate, and IEF through the output follower's sinks. A larger MOS
+capacitor on the tail gate cut its kick to a seventh but cost 9,600 um2
+and 0.65 % of tail current through its leakage, and alone it unmasked the
+bleed's opposite error (12.2). The subtractor as landed instead cancels
+each kick from a node that moves the other way: 48 fF from PC onto the
+tail gate, 0.17 pF from PC_R onto the bleed gate and 85 fF from PC_R onto
+the follower sinks' new gate diode, whose sinks are 1 um long. The base
+dividers' top capacitors are halved and the bottom ones cut to 0.14 pF,
+so their detuning away from 27 C settles in about 8 ns. The table below
+gives the bench's figures for the subtractor before and after this step.
+
+=============  ==========  ==========  ===========  ===========  ==========  ==========
+Corner         3 ns,       3 ns,       10 ns,       10 ns,       1 %,        1 %,
+               before      after       before       after        before      after
+=============  ==========  ==========  ===========  ===========  ==========  ==========
+tt             95.3 %      99.6 %      96.8 %       100.0 %      118 ns      2.7 ns
+slow_cold      92.0 %      96.7 %      94.4 %       98.8 %       163 ns      12.7 ns
+fast_hot       101.6 %     103.9 %     100.2 %      100.8 %      363 ns      333 ns
+=============  ==========  ==========  ===========  ===========  ==========  ==========
+
+At fast_hot the rest is DET itself, which the test block's open filter
+plate pulls by 0.6 mV over a microsecond as its off switch leaks (the test
+block's rebuild removes it), and the dividers' compensation, which is
+detuned most at 125 C.
+
+14. Decision
+============
+
+Neither C nor D is built into the sign-off in this step. C's ceiling at
+fast_hot_low is no better than the npn follower's, and both cost 1 to
+4 ns of rise and 1.3 to 1.8 dB of minimum detectable input at the zero
+level that the fold's standing current sets. The next attempt keeps the
+fold, its booster and its isolated biases, and gives the cascode a
+standing current of about 0.15 mA that the output resistor does not
+carry, or raises the zero level to about 0.25 V within the assumed ADC
+range, with a closed-loop output whose ceiling is the PMOS common
+source's. The crossing stands as the project row transfer_unsaturated_low
+in signoff/brim.toml and in signoff/pending.

@@ -3,15 +3,15 @@ benches s11 startup sub_dc stability function testmode transfer, corners fast_ho
 
 | Row | Limit | fast_hot_low | slow_cold_high | fast_passive_slow | slow_passive_fast | From |
 |---|---|---|---|---|---|---|
-| function | >= 15 mV | 117.7 | 81.73 | 108.4 | 82.63 | extracted core, other blocks schematic |
+| function | >= 15 mV | 118.5 | 83.3 | 113 | 84.21 | extracted core, other blocks schematic |
 | transfer_monotonic | >= 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic |
-| transfer_slope | >= 0.7 mV/dB | 0.8429 | 0.781 | 0.8217 | 0.7349 | extracted core, other blocks schematic |
-| transfer_unsaturated | >= 1.3 | 0.717 | 1.73 | 1.279 | 1.343 | extracted core, other blocks schematic |
-| test_ratio_low | >= -40 dB | -1.194 | -0.8407 | -0.8804 | -1.723 | extracted core, other blocks schematic |
-| test_ratio_high | <= 40 dB | -1.129 | -0.7686 | -0.725 | -1.339 | extracted core, other blocks schematic |
-| s11 | <= -8 dB | -19.86 | -16.27 | -18.98 | -17.04 | extracted core, other blocks schematic |
+| transfer_slope | >= 0.7 mV/dB | 0.8355 | 0.7966 | 0.8392 | 0.7491 | extracted core, other blocks schematic |
+| transfer_unsaturated | >= 1.3 | 0.7115 | 1.735 | 1.27 | 1.317 | extracted core, other blocks schematic |
+| test_ratio_low | >= -40 dB | -1.195 | -0.839 | -0.8961 | -1.711 | extracted core, other blocks schematic |
+| test_ratio_high | <= 40 dB | -1.125 | -0.7619 | -0.711 | -1.333 | extracted core, other blocks schematic |
+| s11 | <= -8 dB | -19.87 | -16.27 | -18.98 | -17.05 | extracted core, other blocks schematic |
 | startup | >= 1 uA | 29.31 | 14.12 | 24.13 | 17.14 | extracted core, other blocks schematic |
 | stability | >= 45 deg | 49.49 | 53.72 | 54.62 | 57.95 | extracted core, other blocks schematic |
-| sub_zero_level | 0.09 to 0.11 V | 0.1004 | 0.1002 | 0.09945 | 0.09885 | extracted core, other blocks schematic |
+| sub_zero_level | 0.09 to 0.11 V | 0.1004 | 0.1002 | 0.09943 | 0.0989 | extracted core, other blocks schematic |
 | sub_tail_headroom | >= 0.05 V | 0.09496 | 0.1696 | 0.1537 | 0.06944 | extracted core, other blocks schematic |
-| sub_vbc_forward | <= 300 mV | 163.2 | 293.9 | 331.2 | 115.1 | extracted core, other blocks schematic |
+| sub_vbc_forward | <= 300 mV | 164.2 | 294.8 | 330.4 | 117.7 | extracted core, other blocks schematic |

@@ -3,5 +3,5 @@ benches settle, corners tt slow_cold fast_hot, extracted core) and tools/results
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| settle_rf | <= 2.5 ns | 73.08 | 102.2 | 62 | extracted core, other blocks schematic |
-| settle_test | <= 80 ns | 104 | 151 | 46 | extracted core, other blocks schematic |
+| settle_rf | <= 2.5 ns | 2.688 | 15.05 | 8.351 | extracted core, other blocks schematic |
+| settle_test | <= 80 ns | 62 | 84 | 70 | extracted core, other blocks schematic |

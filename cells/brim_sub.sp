@@ -16,9 +16,9 @@ xr_top_d   DET   PB_D  GND   rppd     w=4u    l=140u
 xr_bp_d    PB_D  RB_D  GND   rppd     w=4u    l=92u
 xr_bh_d    RB_D  GND   GND   rhigh    w=4u    l=70u
 * 0.95 and 0.14 pF, with the pair's 0.14 pF at the base, match the legs
-* at 27 C. rhigh's TC detunes them by 3 to 5 % at the temperature ends,
-* so they are kept small: the detuning then settles in 8 ns, and the kT/C
-* noise rises to about 60 uV.
+* at 27 C. rhigh's TC detunes them by about +10 % at 125 C and -5 % at
+* -40 C, so they are kept small: the detuning then settles in 8 ns, and
+* the kT/C noise rises to about 60 uV.
 xc_top_d   DET   PB_D        cap_cmim w=25.4u l=25.4u
 xc_bot_d   PB_D  GND         cap_cmim w=9.6u  l=9.6u
 

@@ -525,3 +525,205 @@ was made for it.
        was to take the bases' share away tripled it and was not kept.
      - supply_ripple row at what the design reaches, stretch row
        supply_ripple_target at 2 mV.
+
+7. Review of the fourth step
+============================
+
+The fourth step's landing was rerun whole on a clean clone and read as
+netlists, benches and records, with block decks run beside it. Its
+findings carry the identifiers DR34 to DR47. The table gives each
+finding's status after the fifth step's work and the run that covers it.
+Findings that belong to the test block's rebuild say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR34
+     - A tail of about 100 ns from the tail and bleed gate filters, kicked
+       through Cgd.
+     - Every level read early
+     - Neutralizing capacitors on the tail gate (from PC), the bleed gate
+       and the follower sinks' own gate diode (from PC_R), and halved
+       divider capacitors (failure log 12.3). The settling record reads
+       settle_rf 2.7, 15.1 and 8.4 ns (was 73, 102 and 62 ns). Readings
+       are not moved yet; open in signoff/pending.
+     - det_step block bench; settling record (doc/settling.md).
+   * - DR35
+     - The test block's open plate stores charge through an overdrive.
+     - Misreads after a transmitter fault
+     - Belongs to the test block's rebuild, which filters at the place that
+       the subtractor's change note fixes.
+     - soa-recovery in signoff/pending.
+   * - DR36
+     - The test stage's collector level is a difference of two mirrors.
+     - Test stage saturates when hot
+     - Belongs to the test block's rebuild.
+     - soa_vbc_test row, pending.
+   * - DR37
+     - Stress figures discarded with a failed recovery; VBC read on four
+       collectors only; no reverse VBE row; no switch-on case.
+     - Stress coverage
+     - The soa bench prints its stress figures first, reads the VBC of
+       every npn13G2 in mission and test mode, and adds a 50 ps switch-on
+       to -5 dBm; rows soa_vbe_reverse, soa_vbc_mission and soa_vbc_test.
+       The switch-on puts 1.603 V on the detector's VCE at slow_cold
+       (failure log 7.10).
+     - soa bench rows; soa_vce and soa_vbc_test pending.
+   * - DR38
+     - Top slope ratio 0.717 at fast_hot_low.
+     - Binding row fails at a legal point
+     - The crossing is the CI row transfer_unsaturated_low. Eleven attempts
+       recorded (failure log 8.17 to 8.27), none closing; the change note's
+       sections 9 to 14 give the budget. Open in signoff/pending.
+     - transfer_unsaturated_low row; crossings record.
+   * - DR39
+     - 20 mV on VCC gives up to 10.5 mV at OUT.
+     - Output follows the supply
+     - Unchanged in this step; a ground-referenced output removes the path
+       and waits on the output stage. The 2 mV target stands in
+       signoff/pending.
+     - supply bench; supply-ripple-target in signoff/pending.
+   * - DR40
+     - The pending list misstated its items.
+     - Open items misstated
+     - Every row restated with its figure against the design target, its
+       cause as measured and its attempts; the servo's range for 4 sigma of
+       IPTAT2 and the 2 mV supply target are listed.
+     - the pending list printed by CI.
+   * - DR41
+     - CI at 122.6 CPU-minutes with one block drawn.
+     - Blocks landing later
+     - Readings are not moved yet, since slow_cold still settles in 15 ns
+       and moving the drift, transfer and step readings costs CPU time
+       that the budget lacks. The step's run is in the README.
+     - README CPU table.
+   * - DR42
+     - An npn follower cannot reach the output the law asks at 1.43 V and
+       125 C.
+     - Binding row fails at a legal point
+     - The change note's sections 9 and 10 weigh four candidates with
+       measured ceilings, rise, noise and supply current.
+     - change note; transfer_unsaturated_low row.
+   * - DR43
+     - A reference output with an unfiltered replica bleed doubles noise.
+     - A fix that breaks another row
+     - No reference output is recommended; the supply path is left to the
+       output stage.
+     - supply and noise benches.
+   * - DR44
+     - Recovery rows on 100 ns windows cost 60 to 120 CPU-minutes.
+     - Blocks landing
+     - The recovery stays in the soa record; CI's soa bench reads stress
+       only, at about 10 CPU-minutes.
+     - soa bench; soa record.
+   * - DR45
+     - A switch at the collector's side cannot meet 20 fF.
+     - Infeasible candidate
+     - The change note's section 12 places the filter at the fold node,
+       which exists only once the fold lands (S6 below).
+     - change note.
+   * - DR46
+     - A check against the level 1 us later cannot see a tail of
+       microseconds.
+     - Lets a slow state pass
+     - The det_step block bench watches OUT for 10 us after a current step
+       into DET at every corner, in seconds.
+     - det_step bench in benches/design.toml.
+   * - DR47
+     - The gain rises 16 % at 1.43 V at fast_hot.
+     - Changes the budget of DR42
+     - The rise is mostly the tail's headroom at 1.43 V (0.149 V), not only
+       the pair's VBC at 1.58 V (failure log 8.27).
+     - change note section 11.
+
+8. Review of the output-stage change note
+=========================================
+
+One fresh reviewer read sections 9 to 14 of the subtractor's change note
+with the specification, the plan and the netlists of the landed stage and
+of two candidates, by hand and with three short block-bench runs. The
+findings carry the identifiers S1 to S9. No requirement was eased. Since
+no candidate was built into the sign-off, each finding is taken into the
+note or the pending list for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - A 0.25 V zero level puts the -5 dBm level at about 0.95 V at
+       fast_hot_low, above candidate D's output and input ceilings and
+       FOLD's.
+     - Blocks transfer_unsaturated_low
+     - The note gives each route its own budget; the zero level may rise
+       only by the gap between ceiling and need.
+     - change note section 14.
+   * - S2
+     - A 0.15 mA sink at FOLD (0.10 V) is 95 % saturated at 125 C, its
+       0.25 mS conductance lowers FOLD's transresistance from 2.7 to about
+       1.6 kOhm, and the fold source's noise rises 30 to 40 %.
+     - Blocks transfer_slope at fast_hot
+     - Route dropped from the note.
+     - change note section 14.
+   * - S3
+     - The fold's noise cost of 1.3 to 1.8 dB, measured at tt, applied to
+       fast_hot's -33.35 dBm gives -31.55 dBm against -32.
+     - Blocks mds at fast_hot
+     - The next attempt needs a noise budget at fast_hot per source.
+     - change note section 14.
+   * - S4
+     - The ceilings are hard clips; the top ratio with 8 % margin needs
+       the stage's gain at -5 dBm at 0.86 of its value at -10 dBm, which
+       the landed stage holds only to about 0.55 V at fast_hot_low.
+       slow_passive_fast and fast_passive_slow also miss 8 %.
+     - Misstated
+     - The note defines the usable ceiling that way and lists the
+       crossings; design-margins in signoff/pending names them.
+     - change note sections 9 and 10.
+   * - S5
+     - With the fold's collector reverse-biased at 125 C, a divider ratio
+       of about 0.80 when hot would lift the tail at fast_hot_low to about
+       0.27 V and remove the gain's rise, cutting the need to about 0.71 V,
+       and a thick-oxide output device would spare D its series resistor.
+     - Missed fix
+     - Taken into the next attempt in the note.
+     - change note section 14.
+   * - S6
+     - FOLD does not exist in the landed subtractor, so the test block's
+       rebuild has no node to build on.
+     - Blocks the recovery and 20 fF rules
+     - The note states that the test block's rebuild waits on the fold.
+     - change note section 12.
+   * - S7
+     - With the plates gone the 1 GHz ripple is single-ended on DET, about
+       84 mV, and drives the pair's detector side by twice the test step;
+       a grounded-channel MOS capacitor at FOLD works in depletion.
+     - Misstated, costs test-ratio margin
+     - Corrected in the note; a testmode run without plates and a MIM or
+       inversion-biased capacitor are asked of the rebuild.
+     - change note section 12.
+   * - S8
+     - The tail neutralizer assumes PC moves six times TAIL; the ratio runs
+       4.7 to 8.0 over the corners, and det_step at fast_hot_low reads
+       553 ns to 1 % with a dip over about 2 us.
+     - Blocks settling rows
+     - The neutralizers improve tt, slow_cold and fast_hot; the corners'
+       spread and the replica's shared gates are named in the note and in
+       signoff/pending.
+     - det_step bench; settled-readings in signoff/pending.
+   * - S9
+     - The new CI row had no pending entry, and cited records were stale.
+     - Blocks CI, misstated
+     - Pending entry added, failure log entries written, records rerun.
+     - the pending list printed by CI.

@@ -457,6 +457,58 @@ all on the schematic.
    596 to 536 uV, so the loop's in-band noise reaches OUT. Not kept. The
    subtractor stays as it was, and the crossing's VBC stays pending.
 
+8.23 Fold into a ground-referenced resistor, response up 16 % at MHz
+   A copy of the subtractor folded the pair's detector-side current out of
+   a cascoded node PC into 2.3 to 2.7 kOhm to ground, with a folded-cascode
+   OTA and a PMOS common-source output (sub_dc and an AC sweep from a
+   current drawn from DET, tt). The DC gain was 2.37 and the zero level
+   held, but the response rose 14 to 16 % between 1.7 and 11 MHz. At the
+   zero level the fold cascode carries 43 uA, so PC swung by about the DET
+   step and kicked the cascode gates; bias nodes shared with the replica
+   carried the kicks to the servo, which moved the bleed; and the output
+   sink's Cgd moved IEF by 0.07 to 0.45 of the DET swing above 2 MHz. A
+   second cascode under the fold resistor, separate replica biases and a
+   gate diode of the sink's own took the response within 0.6 % to 16 MHz
+   with the tail gate held by an ideal capacitor. Not kept (8.27).
+
+8.24 Output OTA too slow at 0.26 mA
+   The two-stage buffer's loop crossed over at 64 MHz with 51 degrees at
+   the zero level and at 111 MHz with 21 degrees at 200 uA (39 degrees
+   with 0.5 mA in its output). At 0.10 V the output's NMOS sink is in
+   triode, about 400 Ohm, so the output stage's gain is about 1.3 there.
+   OUT lagged the fold node by about 2.5 ns after a step and overshot by
+   27 %. Not kept.
+
+8.25 Booster on the fold cascode ringing, then slow
+   A PMOS common-source booster rang at 20 to 50 MHz, PC swinging up to 5.8
+   times the DET step, with its degeneration bypassed by its own source
+   capacitance. A differential booster on a reference of rppd and rhigh
+   held PC within 0.38 to 0.45 V under VCC over the corners and crossings
+   and cut PC's swing to 0.19 of DET's at low frequency, but with 0.15 to
+   0.5 pF at the cascode gate it either peaked near the pole of PC (1/gm
+   against about 1 pF) or left PC to swing for 3 to 10 ns after a step.
+
+8.26 PMOS and NMOS followers clip at 0.65 to 0.70 V at fast_hot_low
+   With the OTA replaced by a PMOS follower and an NMOS follower, the
+   transfer bench read slopes of 0.996, 0.890, 1.361 and 1.667 mV/dB and
+   top slope ratios of 1.546, 1.705, 1.213 and 0.758 at tt, slow_cold,
+   fast_hot and fast_hot_low. The NMOS follower's body effect made the
+   pair's gain 0.77 to 0.86, so the fold node swung 1.2 to 1.3 times OUT
+   and met PC less the cascode's saturation voltage; a short-channel sink's
+   current rose with OUT, and the follower's drain resistor (for its
+   thin oxide at 1.58 V) then took its headroom. After a 125 uA step the
+   output rose in 1.9 to 2.4 ns at tt and 2.8 to 5.3 ns at fast_hot,
+   since the fold cascode at 32 to 43 uA takes 1 to 2 ns to move PC's
+   capacitance. The output noise was 570 to 735 uV against 426 to 484 uV.
+   Not kept; the change note's sections 9 to 14 give the budget.
+
+8.27 Gain 16 % higher at 1.43 V with the pair's collector reverse-biased
+   With the fold holding PC at VCC less 0.42 V, the pair's collector stood
+   0.11 to 0.16 V reverse-biased at 125 C, yet the gain at 1.43 V was 15 to
+   18 % above that at 1.58 V, as with the landed stage. The tail then sits
+   at 0.149 V, at its saturation edge, so the gain's rise at the low supply
+   is the tail's headroom more than the pair's forward VBC at 1.58 V.
+
 9. Layout
 =========
 
@@ -718,3 +770,55 @@ extracted and the other blocks as schematics.
    records now give such a point's error as a bound, and the datasheet's
    calibration section limits the reading to -15 dBm, where the
    specification holds it.
+
+12. Settling after a DET step
+=============================
+
+The entries below come from the det_step block bench (benches/design.toml),
+a 125 uA current step drawn from DET with no carrier and watched for
+10 us, at tt, slow_cold and fast_hot, with brim_core extracted and the
+other blocks as schematics. Where an entry names a diagnosis, it comes
+from a copy of that run's netlist with one part changed, which the project
+does not keep.
+
+12.1 Slow tails of up to 360 ns to 1 %
+   OUT reached 95.3 % of its 10 us step at 3 ns and 98.9 % at 100 ns at
+   tt, 92.0 and 98.7 % at slow_cold, and 101.6 and 98.9 % at fast_hot, and
+   stayed within 1 % from 118, 163 and 363 ns. The tail gate moved
+   -0.33 mV and recovered over about 2 us, the bleed gate +1.34 mV, both
+   kicked through Cgd by drains that carry the signal, and IEF +3.9 mV
+   through the output follower's sinks. With each filter's resistor
+   divided by 100 and its capacitor multiplied by 100 in turn, the tail
+   gate's share was +2.4 to +2.7 % from 3 to 100 ns and the bleed gate's
+   -5.1 to -2.3 %, so the two had partly cancelled.
+
+12.2 Early shares 2 to 3 % lower with the tail gate fixed alone
+   28 kOhm into 93 pF of thin-oxide MOS capacitance (9,600 um2 of gate)
+   cut the tail gate's kick to a seventh, but the 3 ns share fell to
+   93.0 % at tt and 89.7 % at slow_cold, because the bleed gate's deficit
+   was no longer masked, and the capacitor's gate leakage through the
+   resistor lowered the tail by 0.65 % at fast_hot. Not kept.
+
+12.3 Kicks cancelled from nodes that move the other way
+   48 fF from PC onto the tail gate, 0.17 pF from PC_R onto the bleed gate,
+   and the follower sinks on a gate diode of their own, 1 um long, with
+   85 fF from PC_R, left the tail and bleed gates within 0.02 mV at tt,
+   and the base dividers' compensation then left 98.4 % at 3 ns at tt.
+   With its capacitors halved (0.95 and 0.14 pF) the bench reads 99.6,
+   96.7 and 103.9 % at 3 ns and 2.7, 12.7 and 333 ns to 1 % at tt,
+   slow_cold and fast_hot. Output noise in sub_dc rose from 426 to 442 uV
+   at tt and from 484 to 523 uV at fast_hot.
+
+12.4 Cancellation that holds at one swing ratio
+   The neutralizers rely on PC moving a fixed multiple of TAIL and PC_R a
+   fixed fraction of PC. The first ratio runs from 4.7 at slow_cold to 8.0
+   at fast_hot_low, and at fast_hot_low the bench reads 553 ns to 1 %,
+   with a dip over about 2 us through the replica, which shares the tail
+   gate. At fast_hot the test block's open filter plate still pulls DET by
+   0.6 mV over a microsecond. Open in signoff/pending.
+
+12.5 1 % time 9 ns long with 20 ns steps
+   The first det_step deck let ngspice grow its steps to 20 ns and read
+   173 ns to 1 % at slow_cold, against 164 ns with 0.25 ns steps. Steps of
+   at most 5 ns and breakpoints from 0.4 ns to 3 us after the edge read
+   162.6 ns, and each run takes under 10 s.

@@ -64,7 +64,8 @@ about 140 and 160 um long, so their ratio spread is small against the
 pair's own offset. The capacitors are 1.9 and 0.6 pF, which keeps the
 divider's kT/C noise near 40 uV and its load on DET near 0.46 pF. The
 rhigh leg's TC detunes the compensation by about 3 % at either temperature
-end, which settles with an 18 ns time constant.
+end, which settles with an 18 ns time constant. The fifth step halves
+the capacitors for faster settling (section 13).
 
 A fixed divider cannot serve both ends once the pair's input grows, and a
 current-source level shift needs two matched current sources whose
@@ -181,15 +182,20 @@ with brim_core extracted, typical models unless a corner is named.
 The table below gives the transfer bench's levels for the subtractor as
 landed (commit f6480b8), at the three corners and at fast_hot_low.
 
-=============  =======  ======  ===========  ===========  =========
-Corner         Supply   Temp.   OUT at       Slope at     Top slope
-                                -5 dBm       -30 dBm      ratio
-=============  =======  ======  ===========  ===========  =========
-tt             1.50 V   27 C    0.600 V      0.775 mV/dB  1.443
-slow_cold      1.43 V   -40 C   0.494 V      0.787 mV/dB  1.480
-fast_hot       1.58 V   125 C   0.678 V      0.721 mV/dB  1.335
-fast_hot_low   1.43 V   125 C   0.680 V      0.835 mV/dB  0.712
-=============  =======  ======  ===========  ===========  =========
+=================  =======  ======  ===========  ===========  =========
+Corner             Supply   Temp.   OUT at       Slope at     Top slope
+                                    -5 dBm       -30 dBm      ratio
+=================  =======  ======  ===========  ===========  =========
+tt                 1.50 V   27 C    0.600 V      0.775 mV/dB  1.443
+slow_cold          1.43 V   -40 C   0.494 V      0.787 mV/dB  1.480
+fast_hot           1.58 V   125 C   0.678 V      0.721 mV/dB  1.335
+fast_hot_low       1.43 V   125 C   0.680 V      0.835 mV/dB  0.712
+fast_passive_slow  1.58 V   125 C                0.839 mV/dB  1.270
+slow_passive_fast  1.43 V   -40 C                0.749 mV/dB  1.317
+=================  =======  ======  ===========  ===========  =========
+
+The last two rows come from the crossings record (doc/crossings.md), which
+does not print the -5 dBm level.
 
 Eight per cent of margin on the -30 dBm slope at fast_hot asks 5 % more
 gain there, so the -5 dBm output at fast_hot rises to about 0.71 V, and
@@ -198,9 +204,17 @@ fast_hot_low the gain is 16 % higher than at fast_hot (section 11), so
 the same law asks about 0.8 V there. An npn follower's output cannot rise
 above VCC less its VBE, about 0.69 to 0.71 V at 1.43 V and 125 C and about
 0.54 V at 1.43 V and -40 C, and the bleed under the pair's load already
-compresses from about 0.6 V. A zero level lower than 0.10 V would buy at
-most 0.1 V, so the output's ceiling has to be set by a saturation voltage
-or the whole output path moved off the pair's VCC-referred load.
+compresses from about 0.6 V. The top slope ratio with 8 % of margin
+(1.404, against the detector's own 1.63 at fast_hot) needs the stage's
+incremental gain at -5 dBm to stay at 0.86 or more of its value at
+-10 dBm, so the usable ceiling is that level, not the clip: sub_dc at
+fast_hot_low puts it near 0.55 V for the landed stage, and at
+slow_passive_fast the gain is 12 % down at 0.475 V. Raising the gain at
+fast_hot for its slope margin also lowers the top ratios at the crossings,
+so the margins cannot be met by gain alone. A zero level lower than
+0.10 V would buy at most 0.1 V, so the output's ceiling has to be set by a
+saturation voltage or the whole output path moved off the pair's
+VCC-referred load.
 
 The monitor ADC's input range is assumed to be 0.05 to 1.2 V, so the zero
 level may move between 0.05 and about 0.3 V, with the zero_level and
@@ -210,7 +224,9 @@ zero_spread rows moved at the same width.
 ===========================
 
 The table below gives each candidate's ceiling and floor at the two
-1.43 V ends and its cost. Ceilings marked as measured come from DC sweeps
+1.43 V ends and its cost. The ceilings are the levels where the output
+clips, above the usable ceiling that section 9 defines. Ceilings marked as
+measured come from DC sweeps
 of a current drawn from DET (sub_dc and its scratch copies), the others
 from the devices' VBE and VGS at those corners. Rise is for a 125 uA step
 drawn from DET (zero to the -15 dBm rectified current) into 1 pF and
@@ -219,7 +235,7 @@ drawn from DET (zero to the -15 dBm rectified current) into 1 pF and
 =========================  ==============  ==============  =============  ======================  ===========  =========
 Candidate                  Ceiling, 125 C  Ceiling, -40 C  Floor          Rise                    Noise        Supply
 =========================  ==============  ==============  =============  ======================  ===========  =========
-A npn follower on the      0.69 to 0.71 V  0.54 V          sink in        1.2 to 1.4 ns           426 uV       2.62 mA
+A npn follower on the      0.69 to 0.71 V  0.54 V          sink in        1.2 to 1.4 ns           442 uV       2.63 mA
   VCC-referred load                                        triode         (step bench)
   (landed)
 B as A with a gain that    as A            as A            as A           as A                    as A         as A
@@ -303,11 +319,19 @@ The ripple is therefore filtered at FOLD once the fold lands: a node
 referred to ground, below 1 V, at about 2.7 kOhm. A series NMOS at FOLD's
 side adds only its drain's few fF in mission mode, where a shunt NMOS holds
 the plate at ground, so no charge floats. A pF-scale MOS capacitor then
-gives a corner of a few tens of MHz, which leaves the 1 GHz ripple below a
-tenth of the test step before the follower. The pair is differential, so
-it does not rectify a small symmetric ripple on its own. brim_sub then
-gets the port FOLD, and brim_test drives it in place of DET and REF. Until
-the fold lands, the test block keeps its plates on DET and REF.
+gives a corner of a few tens of MHz. It must be a MIM capacitor or a MOS
+capacitor biased into inversion, since a grounded-channel MOS capacitor at
+FOLD's 0.1 to 0.35 V works in depletion with a fraction of its
+capacitance. The ripple is not small ahead of FOLD: with the plates gone
+it is single-ended on DET, about 84 mV at the -15 dBm junction swing
+(0.34 mA of fundamental into 360 Ohm and 0.47 pF), 65 mV at the pair's
+base, and it drives the pair's detector side by about 81 uA, twice the
+test step, while its common-mode half swings TAIL. A testmode run without
+the plates, at fast_hot_low, has to show that the pair does not rectify it
+before the filter place is final. brim_sub then gets the port FOLD, and
+brim_test drives it in place of DET and REF. FOLD exists only once the
+fold lands, so the test block's rebuild waits on it, and until then the
+test block keeps its plates on DET and REF.
 
 13. Settling of the landed subtractor
 =====================================
@@ -338,19 +362,44 @@ fast_hot       101.6 %     103.9 %     100.2 %      100.8 %      363 ns      333
 
 At fast_hot the rest is DET itself, which the test block's open filter
 plate pulls by 0.6 mV over a microsecond as its off switch leaks (the test
-block's rebuild removes it), and the dividers' compensation, which is
-detuned most at 125 C.
+block's rebuild removes it), and the dividers' compensation, which rhigh's
+TC detunes by about +10 % at 125 C and -5 % at -40 C. The neutralizers
+rely on swing ratios that move with the corners: PC moves 4.7 times TAIL
+at slow_cold, 5.6 at tt, 7.0 at fast_hot and 8.0 at fast_hot_low, and
+det_step at fast_hot_low reads 103.7 % at 3 ns and 553 ns to 1 %, with a
+dip that builds and recovers over about 2 us, since the tail gate and the
+follower sinks' gate also drive the zero-level replica. The settling
+record (doc/settling.md) reads settle_rf 2.7 ns at tt, 15.1 ns at
+slow_cold and 8.4 ns at fast_hot, against 73, 102 and 62 ns before, and
+settle_test 62, 84 and 70 ns.
 
 14. Decision
 ============
 
 Neither C nor D is built into the sign-off in this step. C's ceiling at
 fast_hot_low is no better than the npn follower's, and both cost 1 to
-4 ns of rise and 1.3 to 1.8 dB of minimum detectable input at the zero
-level that the fold's standing current sets. The next attempt keeps the
-fold, its booster and its isolated biases, and gives the cascode a
-standing current of about 0.15 mA that the output resistor does not
-carry, or raises the zero level to about 0.25 V within the assumed ADC
-range, with a closed-loop output whose ceiling is the PMOS common
-source's. The crossing stands as the project row transfer_unsaturated_low
-in signoff/brim.toml and in signoff/pending.
+4 ns of rise at the zero level that the fold's standing current sets, and
+1.3 to 1.8 dB of minimum detectable input at tt, which at fast_hot would
+take the estimate from -33.35 to about -31.6 dBm against -32. The next
+attempt keeps the fold, its booster and its isolated biases, and weighs
+these with numbers before it is built:
+
+- A divider ratio of about 0.80 when hot. With the fold's collector 0.11
+  to 0.16 V reverse-biased at 125 C, it lifts the tail at fast_hot_low
+  from 0.149 to about 0.27 V, removes the gain's rise at 1.43 V and cuts
+  the need there from about 0.8 to 0.71 V, which D's ceiling then covers at
+  a 0.10 V zero level. Its cost is the gain's law with temperature, which
+  the drift row holds.
+- A thick-oxide output device in D, which spares it the series resistor
+  (about 0.69 kOhm, a pole near 230 MHz into 1 pF).
+- A noise budget at fast_hot for each source (the fold resistor, the
+  followers or the loop, kT/C).
+- Gate nodes of the replica's own, so that no kick reaches the servo.
+
+A zero level raised to 0.25 V would put the -5 dBm level near 0.95 V at
+fast_hot_low, above every candidate's ceiling, and a sink of 0.15 mA at
+FOLD would be only 95 % saturated at 0.10 V and 125 C, lowering FOLD's
+transresistance from 2.7 to about 1.6 kOhm, so neither route is kept. The
+crossing stands as the project row transfer_unsaturated_low in
+signoff/brim.toml and in signoff/pending, and the design review keeps the
+note's review as findings S1 to S9.

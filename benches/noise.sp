@@ -17,9 +17,9 @@ v_tone     TONE    0       dc 0 ac 1
 * Envelope
 * ----------------------------------------------------------------------------
 * Zero input at the operating point, then -35 dBm (0.011247 V open circuit)
-* with a 50 ps edge, read 55 to 60 ns after it, past the divider's
-* compensation tail
-v_env      ENV     0       pwl(0 0 0.05n 0.011247 60n 0.011247)
+* with a 50 ps edge, read 20 to 25 ns after it, where the settling record
+* has every corner within 1 % of its level 1 us later
+v_env      ENV     0       pwl(0 0 0.05n 0.011247 25n 0.011247)
 
 * ----------------------------------------------------------------------------
 * rppd noise check
@@ -70,9 +70,9 @@ echo "rppd_expected_nv = $&rppd_expected_nv"
 * Square-law response at -35 dBm
 * ----------------------------------------------------------------------------
 save v(OUT)
-tran 1p 60n 0 1p
+tran 1p 25n 0 1p
 meas tran zero_v find v(OUT) at=0
-meas tran m35_v  avg v(OUT) from=55n to=60n
+meas tran m35_v  avg v(OUT) from=20n to=25n
 .endc
 
 .end

@@ -265,10 +265,11 @@ sign-off runs.
    1.496 V at fast_hot. The step from -15 to -5 dBm in the same run gave
    1.559, 1.516 and 1.454 V. Before the carrier has lowered DET through its
    envelope filter, the first carrier peaks pull the emitter down from a
-   collector that still stands at its no-input level. With the fifth
-   step's smaller divider capacitors, which load DET less, the same case
-   read 1.598 V at slow_cold in the whole sign-off, within the limit with
-   2 mV to spare, so the row left signoff/pending; the margin stays thin.
+   collector that still stands at its no-input level. After the fifth
+   step's changes to the subtractor the same case read 1.598 V at
+   slow_cold in the whole sign-off, within the limit by 2 mV, so the row
+   left signoff/pending. Which change moved it was not isolated, and the
+   margin stays thin.
 
 7.11 Forward VBC of up to 307 mV in test mode
    The soa bench's test-mode run (1.58 V) read a largest forward VBC of

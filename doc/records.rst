@@ -31,18 +31,18 @@ fast_passive_slow      ff       1.58 V  125 C   wcs          bcs
 slow_passive_fast      ss       1.43 V  -40 C   bcs          wcs
 =====================  =======  ======  ======  ===========  ===========
 
-Every row holds at the four crossings except two. The pair's forward VBC
-reads 331 mV at fast_passive_slow against the 300 mV design rule, where the
-divider's rhigh leg at wcs raises the base while the follower's VBE is
-lowest, and the tail keeps 69 mV at slow_passive_fast, where the same leg
-at bcs lowers the base. Eight changes were tried against the VBC case
-(failure log 8.17 to 8.22), and none was kept. The top slope ratio reads
-0.717 at fast_hot_low and 1.279 at fast_passive_slow against 1.3, because
-at 1.43 V and 125 C the output compresses above about 0.6 V (failure log
-7.9). Both stand in signoff/pending. The test ratio at the crossings runs
-from -1.72 to -0.73 dB, within the span of the sign-off corners widened by
-0.5 dB. The stability row reads at least 49.5 degrees, at fast_hot_low in
-the zero-TC loop.
+The record was rerun on the fifth step's subtractor. Every row holds at
+the four crossings except two. The pair's forward VBC reads 330 mV at
+fast_passive_slow against the 300 mV design rule (270 mV design target),
+where the divider's rhigh leg at wcs raises the base while the follower's
+VBE is lowest, and the tail keeps 69 mV at slow_passive_fast, where the
+same leg at bcs lowers the base (failure log 8.17 to 8.22). The top slope
+ratio reads 0.712 at fast_hot_low and 1.270 at fast_passive_slow against
+1.3, because at 1.43 V and 125 C the output compresses above about 0.55 V
+(failure log 7.9, 8.23 to 8.27); fast_hot_low is now the CI row
+transfer_unsaturated_low. Both stand in signoff/pending. The test ratio at
+the crossings runs from -1.71 to -0.71 dB. The stability row reads at
+least 49.5 degrees, at fast_hot_low in the zero-TC loop.
 
 2. Fast supply ramp
 ===================
@@ -155,19 +155,23 @@ earliest reading of a sign-off bench and are missed.
 The table below gives the share of the 1 us step that OUT has reached at
 the times that the benches read, from the same runs.
 
-=============  ======  ======  ======  ======  ======  ===============
-Corner         3 ns    5 ns    25 ns   60 ns   100 ns  within 1 % from
-=============  ======  ======  ======  ======  ======  ===============
-tt             94.4 %  95.8 %  97.7 %  98.8 %  99.2 %  73 ns
-slow_cold      91.3 %  92.9 %  96.5 %  98.5 %  99.0 %  102 ns
-fast_hot       100.5 % 101.1 % 98.6 %  99.0 %  99.4 %  62 ns
-=============  ======  ======  ======  ======  ======  ===============
+=============  =======  =======  =======  =======  =======  ===============
+Corner         3 ns     5 ns     10 ns    25 ns    100 ns   within 1 % from
+=============  =======  =======  =======  =======  =======  ===============
+tt             99.3 %   99.6 %   99.7 %   99.8 %   100.0 %  2.7 ns
+slow_cold      96.6 %   97.5 %   98.4 %   99.6 %   100.0 %  15.1 ns
+fast_hot       103.3 %  102.3 %  100.6 %  99.5 %   99.6 %   8.4 ns
+=============  =======  =======  =======  =======  =======  ===============
 
-The drift bench reads at 2.5 to 3 ns, the transfer bench 2.5 to 4 ns after
-each 1 dB step, the step bench's final value at 25 ns, and the testmode
-and noise benches at 55 to 60 ns. The test level stays within 1 % from
-104 ns after TEST_EN at tt, 151 ns at slow_cold and 46 ns at fast_hot,
-within the tester procedure's waits. Failure log 7.5 gives the tails.
+The record was rerun on the fifth step's subtractor, whose gate filters
+are neutralized and whose dividers' capacitors are halved (failure log
+12.3); before it, the step stayed within 1 % only from 73, 102 and 62 ns.
+The testmode and noise benches now read their 77 GHz levels from 20 to
+25 ns, where every corner is within 1 %. The drift bench still reads at
+2.5 to 3 ns and the transfer bench 2.5 to 4 ns after each 1 dB step, and
+the step bench its final value at 25 ns. The test level stays within 1 %
+from 62 ns after TEST_EN at tt, 84 ns at slow_cold and 70 ns at fast_hot,
+within the tester procedure's waits.
 
 7. Overdrive record
 ===================
@@ -184,7 +188,8 @@ within 1 % of its -15 dBm level in the 400 ns span. Its -30 dBm runs were
 stopped unfinished, and no doc/soa_record.md was written. The table below
 reads the finished -15 dBm traces of the same runs with the bench's own
 arithmetic (1 ns means). The level before the overdrive is itself read at
-60 ns, about 1.2 % short of settled (section 6).
+60 ns, about 1.2 % short of settled at the time (section 6). The record
+was not rerun on the fifth step's subtractor.
 
 ==========  =========================  ==========  ==============  ========
 Corner      OUT during the overdrive   -15 dBm     400 ns after    Error

@@ -2,7 +2,7 @@
 
 Brim is a 77 GHz transmit-power monitor IP for an automotive radar transceiver on IHP SG13G2. A common-base npn13G2 detector cell rectifies the carrier, and a matched reference cell carries the same bias with no signal. A degenerated HBT pair subtracts the two collector voltages, and an emitter follower drives the single-ended output, which rises with input power from -30 to -5 dBm. A translinear PTAT-squared generator biases the blocks from a 20 uA reference. A test gain stage lets a production tester, which cannot source 77 GHz, screen the monitor with a 1 GHz tone.
 
-This is the fourth step. The corners and mismatch are closed on the whole circuit, brim_core is drawn and extracted, every row below is judged with the extracted core, and a Verilog-A model fitted from block benches carries the full transfer and temperature sweeps. This step adds a soa bench of device stress and a supply-ripple bench with their rows, moves every thin-oxide device of the bias generator within 1.32 V, repeats the squarer's diodes in common centroid, and rebuilds the test drive, which brings the test-ratio spread from 2.41 to 0.78 dB. The pair's VBC at the crossings, the settled reading of every level and the recovery after an overdrive are measured but not yet closed, and stand in signoff/pending with their causes.
+This is the fifth step. The corners and mismatch are closed on the whole circuit, brim_core is drawn and extracted, every row below is judged with the extracted core, and a Verilog-A model fitted from block benches carries the full transfer and temperature sweeps. This step makes the subtractor settle: the kicks that its signal-carrying drains put on the tail's and the bleed's filtered gates and on IEF are cancelled from nodes that move the other way, and the base dividers' capacitors are halved, so a -15 dBm step stays within 1 % of its settled level from 2.7 ns at tt, 15.1 ns at slow_cold and 8.4 ns at fast_hot (73, 102 and 62 ns before), and the testmode and noise benches read there. The soa bench now covers every npn13G2's forward VBC in mission and test mode, the reverse VBE and a 50 ps switch-on to -5 dBm, and a carrier-free block bench watches OUT for 10 us after a current step into DET. The output's range at 1.43 V and 125 C (the crossing fast_hot_low) is now a CI row, transfer_unsaturated_low. It is not met: a ground-referenced output stage was designed and measured in block benches but not built in, and doc/subtractor_change.rst, sections 9 to 14, gives the headroom budget, the candidates and the next attempt. That row and the other open items stand in signoff/pending with their figures, causes and attempts.
 
 ## 1. Blocks
 
@@ -27,7 +27,7 @@ The figure below shows the blocks and the signals between them. Each block is on
 | det_cell | cells/det_cell.sp | four npn13G2 Nx=1 in common base, base resistor and RF bypass, 360 Ohm collector load (80 % silicided), envelope filter |
 | ptat2_bias | cells/ptat2_bias.sp | self-biased PTAT core with start-up, translinear squarer of six-instance diodes with its loop amplifier, zero-TC current, VB replica loop, current outputs, thick-oxide cascodes under the ITAIL and ISERVO mirrors |
 | brim_core | cells/brim_core.sp | detector and reference cells, both DC returns, CRET, bias; drawn by layout/brim_core.py |
-| brim_sub | cells/brim_sub.sp | compensated base dividers with an rhigh leg, degenerated pair of eight instances a side, PMOS bleeds and fixed sinks, single-sided replica and zero-level servo, output follower |
+| brim_sub | cells/brim_sub.sp | compensated base dividers with an rhigh leg, degenerated pair of eight instances a side, PMOS bleeds and fixed sinks, single-sided replica and zero-level servo, output follower, neutralizing capacitors on the tail, bleed and follower-sink gates |
 | brim_test | cells/brim_test.sp | pin termination, test gain stage into RT from an equal-density npn mirror, powered and switched by TEST_EN through transistors, switched collector filters |
 | brim | cells/brim.sp | top level |
 | input_network | benches/input_network.sp | lumped series capacitor, coil with Q = 15 at 77 GHz, pad capacitance |
@@ -54,39 +54,43 @@ Two planted circuit faults, each a patch in tests/faults/ that the sign-off comm
 
 ## 4. Results
 
-The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. It comes from one whole run of .ci/run on a clean clone of commit 5f75c21 with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). Every figure marked "extracted core" comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics. The sign-off command labels such mixed runs "schematic". Every figure marked "model" comes from the model bench at typical: the model row compares the fitted Verilog-A model with the whole circuit's transfer, and the rows model_det_resp to model_test_gain hold parameters fitted from the block benches of the same netlists. Rows with temperatures or supplies in `at` give the worst of those runs, the soa rows are read at a supply of 1.58 V at each corner, and the drift and zero_spread rows give the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
+The table below gives every row of the specification and the project's own rows, with the worst figure at each corner. It comes from one whole run of .ci/run on a clean clone of commit 38b2a70 with an empty HOME (`signoff run` of signoff/brim.toml and signoff/brim_core.toml). Later commits change documents, the pending list's wording and one netlist comment only. Every figure marked "extracted core" comes from the whole circuit with brim_core extracted from its layout and brim_sub and brim_test as schematics. The sign-off command labels such mixed runs "schematic". Every figure marked "model" comes from the model bench at typical: the model row compares the fitted Verilog-A model with the whole circuit's transfer, and the rows model_det_resp to model_test_gain hold parameters fitted from the block benches of the same netlists. Rows with temperatures or supplies in `at` give the worst of those runs, the soa rows are read at a supply of 1.58 V at each corner, transfer_unsaturated_low at 1.43 V at fast_hot, and the drift and zero_spread rows give the worst of their 12 mismatch samples. The table was written by `python3 tools/results_table.py build/signoff/brim/spec/values.csv signoff/brim.limits.toml signoff/brim.toml --source "extracted core"`.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| function_tt | >= 15 mV | 92.06 | not run | not run | extracted core |
-| function | >= 15 mV | 92.06 | 78.98 | 102 | extracted core |
+| function_tt | >= 15 mV | 95.21 | not run | not run | extracted core |
+| function | >= 15 mV | 95.21 | 82.29 | 102.8 | extracted core |
 | transfer_monotonic | >= 1 | 1 | 1 | 1 | extracted core |
-| transfer_slope | >= 0.7 mV/dB | 0.7544 | 0.7555 | 0.7255 | extracted core |
-| transfer_unsaturated | >= 1.3 | 1.499 | 1.569 | 1.329 | extracted core |
-| rise | <= 2 ns | 1.185 | 1.375 | 0.8935 | extracted core |
-| rise_stretch (stretch) | <= 1 ns | 1.185 | 1.375 | 0.8935 | extracted core |
-| drift | <= 1.5 dB | 1.039 | 1.137 | 0.7016 | extracted core |
-| test_ratio_low | >= -40 dB | -1.001 | -1.256 | -0.9457 | extracted core |
-| test_ratio_high | <= 40 dB | -0.9447 | -1.074 | -0.8109 | extracted core |
-| s11 | <= -8 dB | -17.88 | -16.2 | -19.62 | extracted core |
-| mds | <= -32 dBm | -34.11 | -34.8 | -33.35 | extracted core |
-| mds_stretch (stretch) | <= -37 dBm | -34.11 | -34.8 | -33.35 | extracted core |
-| power | <= 5.5 mW | 4.944 | not run | not run | extracted core |
+| transfer_slope | >= 0.7 mV/dB | 0.7751 | 0.787 | 0.7211 | extracted core |
+| transfer_unsaturated | >= 1.3 | 1.443 | 1.48 | 1.335 | extracted core |
+| rise | <= 2 ns | 1.106 | 1.328 | 0.8426 | extracted core |
+| rise_stretch (stretch) | <= 1 ns | 1.106 | 1.328 | 0.8426 | extracted core |
+| drift | <= 1.5 dB | 1.187 | 1.285 | 0.6611 | extracted core |
+| test_ratio_low | >= -40 dB | -0.9683 | -1.258 | -0.9287 | extracted core |
+| test_ratio_high | <= 40 dB | -0.9291 | -1.055 | -0.7864 | extracted core |
+| s11 | <= -8 dB | -17.89 | -16.2 | -19.64 | extracted core |
+| mds | <= -32 dBm | -34.02 | -34.88 | -33.04 | extracted core |
+| mds_stretch (stretch) | <= -37 dBm | -34.02 | -34.88 | -33.04 | extracted core |
+| power | <= 5.5 mW | 4.946 | not run | not run | extracted core |
 | startup | >= 1 uA | 19.97 | 14.08 | 29.38 | extracted core |
 | stability | >= 45 deg | 60.85 | 55.6 | 48.51 | extracted core |
-| model | <= 0.5 dB | 0.1081 | not run | not run | model |
-| vbc_forward | <= 300 mV | 222.6 | 177.7 | 261.4 | extracted core |
-| zero_level | 0.09 to 0.11 V | 0.09861 | 0.09748 | 0.1027 | extracted core |
-| zero_spread | 0.07 to 0.13 V | 0.0888 | 0.08676 | 0.1134 | extracted core |
-| soa_vce | <= 1.6 V | 1.598 | 1.593 | 1.597 | extracted core |
+| model | <= 0.5 dB | 0.07732 | not run | not run | model |
+| vbc_forward | <= 300 mV | 223.7 | 180 | 261.3 | extracted core |
+| transfer_unsaturated_low | >= 1.3 | not run | not run | 0.7119 | extracted core |
+| zero_level | 0.09 to 0.11 V | 0.09866 | 0.09752 | 0.1027 | extracted core |
+| zero_spread | 0.07 to 0.13 V | 0.08784 | 0.0859 | 0.08951 | extracted core |
+| soa_vce | <= 1.6 V | 1.598 | 1.598 | 1.597 | extracted core |
 | soa_thin_oxide | <= 1.32 V | 1.288 | 1.206 | 1.406 | extracted core |
-| vbc_forward_top | <= 300 mV | 281.2 | 294 | 261.3 | extracted core |
-| supply_ripple | <= 11 mV | 9.179 | 10.45 | 7.935 | extracted core |
-| supply_ripple_target (stretch) | <= 2 mV | 9.179 | 10.45 | 7.935 | extracted core |
+| soa_vbe_reverse | <= 1.6 V | 0.701 | 0.6705 | 0.7865 | extracted core |
+| vbc_forward_top | <= 300 mV | 281.6 | 295 | 261.2 | extracted core |
+| soa_vbc_mission | <= 300 mV | 284.5 | 299.4 | 267 | extracted core |
+| soa_vbc_test | <= 300 mV | 296.6 | 305.4 | 306.8 | extracted core |
+| supply_ripple | <= 11 mV | 9.209 | 10.24 | 6.408 | extracted core |
+| supply_ripple_target (stretch) | <= 2 mV | 9.209 | 10.24 | 6.408 | extracted core |
 | model_det_resp | 1530 to 1880 V/W | 1705 | not run | not run | model |
 | model_det_resp_x | -0.44 to -0.24 | -0.3411 | not run | not run | model |
-| model_pair_gain | 1.71 to 2.09 | 1.899 | not run | not run | model |
-| model_pair_gain_x | 0.17 to 0.37 | 0.2692 | not run | not run | model |
+| model_pair_gain | 1.71 to 2.09 | 1.985 | not run | not run | model |
+| model_pair_gain_x | 0.17 to 0.37 | 0.2581 | not run | not run | model |
 | model_zero | 0.09 to 0.11 V | 0.1001 | not run | not run | model |
 | model_test_gain | -1.5 to 1.5 dB | -0.59 | not run | not run | model |
 
@@ -94,33 +98,33 @@ The drawn core's own configuration, signoff/brim_core.toml, ended in SIGNOFF PAS
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| core_function | >= 15 mV | 92.1 | 78.99 | 102 | extracted core |
+| core_function | >= 15 mV | 95.16 | 82.3 | 102.8 | extracted core |
 
-signoff/brim.toml ended in SIGNOFF OPEN. Every row of the specification is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.11 dB of equivalent input. The test-ratio spread reads 0.44 dB (from -1.26 dB at slow_cold and 125 C to -0.81 dB at fast_hot and -40 C), inside the specification's goal of 2 dB and the design goal of 1.6 dB. Both planted circuit faults were caught. The one open row is soa_thin_oxide at fast_hot, 1.41 V against the project's 1.32 V rule, on the test arm's switch in test mode, which stands in signoff/pending. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm, supply ripple within 2 mV) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
+signoff/brim.toml ended in SIGNOFF OPEN. Every row of the specification is met at every corner, and the model row at typical, where the model's worst difference from the transistors' transfer is 0.077 dB of equivalent input. The test-ratio spread reads 0.47 dB (from -1.26 dB at slow_cold to -0.79 dB at fast_hot), inside the specification's goal of 2 dB and the design goal of 1.6 dB. Both planted circuit faults were caught. Three project rows are open and stand in signoff/pending: transfer_unsaturated_low (0.712 against 1.3 at 1.43 V and fast_hot, the crossing fast_hot_low), soa_thin_oxide (1.41 V at fast_hot on the test arm's switch in test mode) and soa_vbc_test (305 and 307 mV at slow_cold and fast_hot in test mode). soa_vbc_mission reads 299.4 mV at slow_cold, inside 300 mV by 0.6 mV, and soa_vce 1.598 V against 1.6 V. The stretch rows (rise within 1 ns, minimum detectable input of -37 dBm, supply ripple within 2 mV) are printed and missed. The minimum detectable input is an estimate from .noise at zero input, integrated from 1 kHz to 500 MHz, and the noise bench shows that the kit's rppd resistors make thermal noise in .noise.
 
-Five more items stand in signoff/pending with their causes. The fast_hot slope and top slope ratio keep only 3.6 and 2.2 % of margin against a design margin of 8 %. At the crossings, outside CI, the pair's forward VBC reaches 331 mV at fast_passive_slow, and a loop that held it at 152 to 174 mV everywhere broke the top slope ratio and the supply ripple (failure log 8.18 to 8.22), while the top slope ratio itself reads 0.717 at fast_hot_low and 1.279 at fast_passive_slow (failure log 7.9). No bench reads its levels within 1 % of their settled value: the settling record gives 62 to 102 ns to 1 %, the testmode and noise benches now read at 55 to 60 ns (98.5 to 99.0 % of the settled step), and the drift, transfer and step benches still read 2.5 to 4 ns after their edges (failure log 7.5). After a 1 us overdrive OUT does not return within 1 % of its -15 dBm level in 400 ns, and the recovery runs in the overdrive record only, because CI cannot afford it (failure log 7.6 and 7.8).
+Against the previous landing (commit 5f75c21), this step's changes to the subtractor moved these figures: the -30 dBm slope rose to 0.775 and 0.787 mV/dB at tt and slow_cold (10.7 and 12.4 % of margin, from 7.8 and 7.9 %), the model's pair gain to 1.985, and the drift's worst sample to 1.19 and 1.29 dB at tt and slow_cold (from 1.04 and 1.14 dB), against the 1.2 dB design target. The minimum detectable input at fast_hot moved from -33.35 to -33.04 dBm, and sub_dc's output noise at fast_hot from 484 to 523 uV. Which change moved each figure was not isolated.
 
-The supply bench puts 20 mV on VCC and reads the ripple at OUT: up to 10.5 mV (slow_cold, 100 MHz at zero input), against a design target of 2 mV. Its row holds what the design reaches. At -15 dBm only the 100 and 500 MHz tones are run, because lower tones under a 77 GHz carrier need microseconds of 1 ps steps.
+More items stand in signoff/pending with their causes. fast_hot keeps only 3.0 and 2.7 % of margin on the slope and the top slope ratio against a design margin of 8 %. At the crossings, outside CI, the pair's forward VBC reaches 330 mV at fast_passive_slow, and the top slope ratio reads 1.270 there. The drift, transfer and step benches still read 2.5 to 4 ns after their edges, where slow_cold reaches about 96 to 97 % of its settled step. After a 1 us overdrive OUT did not return within 1 % of its -15 dBm level in 400 ns (failure log 7.6 and 7.8), a record that was not rerun on this step's circuit. The supply bench puts 20 mV on VCC and reads up to 10.2 mV at OUT (slow_cold, 100 MHz at zero input) against the 2 mV design target, since OUT follows the pair's VCC-referred load. The servo's range for 4 sigma of IPTAT2's mismatch has not been shown.
 
-That .ci/run took 25.8 minutes on 8 cores and 122.2 CPU-minutes of user and system time, with three runs of the overdrive record sharing the machine. A second whole run on a clean clone of commit 5b89221, which differs from 5f75c21 in documents, the pending list and one help string, ran with nothing beside it and gave the same results table in 19.9 minutes and 122.6 CPU-minutes, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. A run of commit 7fa38e0, before the testmode and noise benches read at 60 ns, took 83.2 CPU-minutes with record runs beside it, and one of 2a011b7 took 138.8 with six beside it, so the CPU time of a whole run moves by tens of percent with what shares the machine. The table below gives each bench's share of signoff/brim.toml, estimated from each run's wall time (every run is one ngspice thread) and scaled to about 109 CPU-minutes, the configuration's share less its faults. The two faults took 228 s of wall time together, and signoff/brim_core.toml about 5 CPU-minutes.
+That .ci/run took 21.8 minutes on 8 cores and 121.7 CPU-minutes of user and system time with nothing beside it, within the 150 CPU-minutes that keep a 2-core machine inside CI's limit. An earlier whole run of commit 1d45d8f, with the testmode and noise benches still reading at 60 ns and the switch-on VCE row still pending, took 161 CPU-minutes for signoff/brim.toml alone and failed on that stale pending row; the CPU time of a whole run also moves by tens of percent between runs on this machine. The table below gives each bench's share of signoff/brim.toml, summed from each run's wall time (every run is one ngspice thread). The two faults took 254 s of wall time together, and signoff/brim_core.toml about 2 minutes.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| testmode | 9 | 32.7 |
-| drift | 36 | 25.0 |
-| transfer | 3 | 15.3 |
-| soa | 3 | 9.0 |
-| noise | 3 | 8.6 |
-| step | 3 | 5.0 |
-| supply | 3 | 4.5 |
-| model | 1 | 3.7 |
-| function | 3 | 2.1 |
-| startup | 15 | 2.0 |
-| power | 1 | 0.9 |
-| stability | 3 | 0.4 |
+| drift | 36 | 27.7 |
+| transfer | 4 | 22.8 |
+| testmode | 9 | 19.8 |
+| soa | 3 | 12.0 |
+| step | 3 | 6.2 |
+| supply | 3 | 5.9 |
+| noise | 3 | 5.0 |
+| model | 1 | 4.3 |
+| function | 3 | 3.1 |
+| startup | 15 | 2.7 |
+| power | 1 | 1.3 |
+| stability | 3 | 0.6 |
 | s11 | 3 | 0.1 |
 
-Six records outside CI are in doc/records.rst. The crossings of process, supply, temperature and passives now include the testmode and transfer benches: every row holds except the pair's forward VBC (331 mV at fast_passive_slow) and the top slope ratio (0.717 at fast_hot_low and 1.279 at fast_passive_slow), both in signoff/pending. The settling record holds a -15 dBm step and the test mode for 1 us each and gives 62 to 102 ns to 1 % for the 77 GHz level. The overdrive record holds +5 dBm for 1 us at 1.58 V, after which OUT still reads 2.4 to 10 % of the -15 dBm response high 400 ns later, so its bench shows no recovery. The fast supply ramp, the drift sweep through 0 and 85 C and the model records were not rerun on this circuit and stand as recorded for commit b1162c9. doc/datasheet.rst is regenerated from the same sign-off run; its model curves come from those model records.
+Six records outside CI are in doc/records.rst. The crossings record, rerun on this step's circuit, holds every row at the four crossings except the pair's forward VBC (330 mV at fast_passive_slow) and the top slope ratio (0.712 at fast_hot_low and 1.270 at fast_passive_slow), both in signoff/pending. The settling record, also rerun, holds a -15 dBm step and the test mode for 1 us each and gives 2.7, 15.1 and 8.4 ns to 1 % for the 77 GHz level at tt, slow_cold and fast_hot, and 62, 84 and 70 ns for the test level. The overdrive record, the fast supply ramp, the drift sweep through 0 and 85 C and the model records were not rerun on this circuit and stand as recorded earlier. doc/datasheet.rst is regenerated from the sign-off run of 38b2a70; its model curves come from those model records.
 
 ## 5. Running it
 
@@ -144,7 +148,7 @@ The tests, the unit tests of the measurement code and then the whole sign-off of
 make check
 ```
 
-While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches and the crossing corners are in benches/design.toml, which CI never runs. Six records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp`, `make drift-sweep`, `make model-records`, `make settling` (each level's settling over 1 us) and `make soa-record` (the soa bench with a 1 us overdrive and the recovery after it). `make datasheet` writes the datasheet's tables and curves in doc/ from the last sign-off run in build/signoff/brim/spec and the model records.
+While designing, `make sim BENCH=transfer CORNER=slow_cold` runs one bench at one corner, `make layout` draws the core into build/gds/brim_core.gds, and `make tables` writes the sizing tables of npn13G2, sg13_lv and sg13_hv under build/tables/. The block benches (among them det_step, OUT over 10 us after a carrier-free current step into DET) and the crossing corners are in benches/design.toml, which CI never runs. Six records outside CI are make targets, described in doc/records.rst: `make crossings`, `make ramp`, `make drift-sweep`, `make model-records`, `make settling` (each level's settling over 1 us) and `make soa-record` (the soa bench with a 1 us overdrive and the recovery after it). `make datasheet` writes the datasheet's tables and curves in doc/ from the last sign-off run in build/signoff/brim/spec and the model records.
 
 ## 6. Layout of the project
 

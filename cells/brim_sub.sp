@@ -93,7 +93,7 @@ xm_sq_sub  IEF   ITAIL GND GND sg13_lv_nmos w=10u  l=2u ng=1
 + as=1.7p  ad=1.7p  ps=12u  pd=12u
 
 * The single-ended output takes half of any tail noise, so the tail gates
-* sit behind a 330 kHz low-pass.
+* sit behind a low-pass near 80 kHz, the mirror gates' capacitance included.
 xr_tail_f  IEF   TAIL_G GND  rhigh    w=0.5u  l=40u
 xc_tail_f  TAIL_G GND        cap_cmim w=50u   l=50u
 * TAIL follows the signal and kicks the gate through the tail's Cgd. PC

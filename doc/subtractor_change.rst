@@ -85,7 +85,7 @@ too little drop at -40 C and 1.58 V or makes the bleed carry half the tail
 at fast_hot, where the bleed's white noise then dominates the output. A
 pure PTAT tail left the servo out of range at -40 C and 1.58 V and tilted
 the gain by +0.8 dB of equivalent input at 125 C. The subtraction happens
-ahead of the tail's 330 kHz low-pass, so the PTAT-squared mirror's noise
+ahead of the tail's low-pass near 80 kHz, so the PTAT-squared mirror's noise
 does not reach the tail.
 
 The reference side's collectors now carry a 0.93 kOhm load, which lowers

@@ -524,32 +524,6 @@ def det_step_figures(time, value, edge, span):
     return figures
 
 
-def recovery_figures(zero, level_15, level_30, mission, low, overdrive_end,
-                     stop):
-    """Recovery to 1 % of the -15 dBm response and to 1 dB of equivalent
-    input of the -30 dBm response. mission and low are (time, output)
-    traces of the runs that return to -15 and to -30 dBm."""
-    response_15 = level_15 - zero
-    response_30 = level_30 - zero
-    if response_15 <= 0 or response_30 <= 0:
-        fail(f"responses of {response_15 * 1e3:.4g} and "
-             f"{response_30 * 1e3:.4g} mV, not both positive")
-    if response_30 >= response_15:
-        fail("the -30 dBm response is not below the -15 dBm response")
-
-    share = SETTLE_SHARE * response_15
-    recovery_15 = recovery_time(*mission, overdrive_end, stop,
-                                level_15 - share, level_15 + share)
-    factor = 10 ** (RECOVERY_DB / 10)
-    recovery_30 = recovery_time(*low, overdrive_end, stop,
-                                zero + response_30 / factor,
-                                zero + response_30 * factor)
-    return [
-        ("recovery_m15_ns", recovery_15 * 1e9),
-        ("recovery_m30_ns", recovery_30 * 1e9),
-    ]
-
-
 # ----------------------------------------------------------------------------
 # Supply ripple
 # ----------------------------------------------------------------------------

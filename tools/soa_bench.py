@@ -337,6 +337,11 @@ def stress_lines(window, pairs, span=None):
     return lines
 
 
+# Opening of each run's control block, with the operating point
+CONTROL_HEAD = (".control", "set num_threads=1", "set wr_singlescale",
+                "set wr_vecnames", "op")
+
+
 def stress_control(devices, pairs, times):
     """Mission mode through the overdrive, the switch-on, then test mode."""
     nets = sorted({net for _, _, nets in devices for net in nets} - {"0"})
@@ -345,11 +350,7 @@ def stress_control(devices, pairs, times):
     switch_on, switch_on_end = envelope(times["switch_on"])
     test_end = times["test_end"]
     lines = [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
+        *CONTROL_HEAD,
         "let logic_level = v(VDIG)",
         'set logic_level = "$&logic_level"',
         "",
@@ -388,11 +389,7 @@ def recovery_control(times):
     """Mission mode at -30 dBm, the overdrive, and back to -30 dBm."""
     low, low_end = envelope(times["low"])
     lines = [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
+        *CONTROL_HEAD,
         "",
         "* mission mode, -30 dBm, overdrive, back to -30 dBm",
         f"alter @v_env[pwl] = [ {pwl(low)} ]",

@@ -550,8 +550,13 @@ describes.
 ---------------------
 
 Brim comes with a Verilog-A model, models/brim.va, for system simulation.
-It is an envelope model at the IP's pins and is compiled by OpenVAF for
-ngspice. The table below lists its pins.
+The parameter defaults in that file are placeholders, and with them the
+model does not agree with the transistors. The model bench fits the
+parameters at typical and writes them as the card model_card.sp (model
+brim_fit) in its run folder, which ``make model-records`` leaves in
+build/records/model/spec/model/tt. The model is used with that card. It is
+an envelope model at the IP's pins and is compiled by OpenVAF for ngspice.
+The table below lists its pins.
 
 ========  =========  ===============================================
 Pin       Direction  Meaning

@@ -403,6 +403,13 @@ table gives each finding and what was done.
      - Minor
      - Corrected.
      - benches/model/compare.sp; models/brim.va.
+   * - M10
+     - Found after this review. The defaults in models/brim.va are
+       placeholders, and the texts presented the file as the fitted model.
+     - Misleading text
+     - Called placeholders in the file, README and datasheet, which name
+       the fitted card.
+     - README; datasheet.
 
 6. Review of the landed design
 ==============================

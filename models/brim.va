@@ -2,9 +2,10 @@
 // brim.va            Brim power monitor, behavioural model at its pins
 // ============================================================================
 // Envelope model. RF_PWR carries the 77 GHz carrier's available power and
-// TEST_PWR the 1 GHz tester tone's, both as 1 V per mW. Every parameter but
-// TEST_EN's threshold and width is fitted by tools/model_bench.py from
-// block benches at one corner.
+// TEST_PWR the 1 GHz tester tone's, both as 1 V per mW. The defaults below
+// are placeholders. tools/model_bench.py fits every parameter but TEST_EN's
+// threshold and width from block benches at one corner and writes them to
+// model_card.sp.
 
 `include "constants.vams"
 `include "disciplines.vams"

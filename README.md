@@ -44,7 +44,7 @@ brim_core is drawn by a gdstk script, layout/brim_core.py, from the kit's device
 
 ## 3. Model
 
-models/brim.va is a Verilog-A model of Brim at its pins, compiled by OpenVAF for ngspice. It is an envelope model: RF_PWR and TEST_PWR carry the available power of the 77 GHz carrier and of the 1 GHz tone as 1 V per mW, and TEST_EN, VCC, GND and OUT are the IP's pins. It holds the detector's law from the square law through the knee to a power law above it, each term with its temperature exponent, the reference cell's cancellation, the pair's gain with its rise and its clip, the zero level, the two poles of the collector and of the pair and follower, the follower's output resistance, the test path and the supply current. It is continuous-time only.
+models/brim.va is a Verilog-A model of Brim at its pins, compiled by OpenVAF for ngspice. The parameter defaults in that file are placeholders, and with them the model does not agree with the transistors. The model bench fits the parameters at typical and writes them as the card model_card.sp (model brim_fit) in its run folder, which `make model-records` leaves in build/records/model/spec/model/tt. The model is used with that card. It is an envelope model: RF_PWR and TEST_PWR carry the available power of the 77 GHz carrier and of the 1 GHz tone as 1 V per mW, and TEST_EN, VCC, GND and OUT are the IP's pins. It holds the detector's law from the square law through the knee to a power law above it, each term with its temperature exponent, the reference cell's cancellation, the pair's gain with its rise and its clip, the zero level, the two poles of the collector and of the pair and follower, the follower's output resistance, the test path and the supply current. It is continuous-time only.
 
 The model bench, tools/model_bench.py, is one command bench that lists the three cells and simulates them through the corner's models and netlists. Three block benches under benches/model/ give every parameter: the core alone (the rectified step between REF and DET from -40 to 0 dBm at 27 C and from -35 to 0 dBm at -40 and 125 C, the bias currents, the collectors' source and pole), the subtractor alone (driven from the core's collector sources with the steps of the fitted law, at the transfer bench's timing, at three temperatures), and the test path alone (the 1 GHz junction swing for a -15 dBm tone against the -15 dBm carrier's). tools/model_fit.py fits them, OpenVAF compiles the model, and the fitted model then runs the transfer. The whole circuit's staircase from -30 to -5 dBm in 2.5 dB steps is run for the comparison only and never enters the fit. The bench prints model.err_db, the worst difference in equivalent input power, and the main parameters, each held by a project row to a design tolerance (model_det_resp, model_det_resp_x, model_pair_gain, model_pair_gain_x, model_zero, model_test_gain).
 
